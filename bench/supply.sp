@@ -1,0 +1,60 @@
+meerkat_opamp supply current, both modes and power-down, three common modes
+
+.param low=0.3 mid={vdd/2} high={vdd-0.3}
+.param cm=mid
+
+* supply, with the load returned to the common mode
+vsup vdd 0 {vdd}
+vidd vdd vdd_pin 0
+vref reference 0 {cm}
+rload out reference 10k
+cload out reference 20p
+
+* bias current mirror
+iref nref 0 5u
+xmref nref nref vdd vdd sg13_hv_pmos w=8u l=2u
+xmbias ibias_feed nref vdd vdd sg13_hv_pmos w=8u l=2u
+vibias ibias_feed ibias 0
+
+* fast, slow, then power-down
+vin in 0 {cm}
+ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u {vdd} 60u {vdd} 60.01u 0)
+vmode mode_drive 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
+rinp in inp 1k
+rinn out inn 1k
+ren en_drive en 1k
+rmode mode_drive mode 1k
+
+xdut inp inn out en mode ibias vdd_pin 0 meerkat_opamp
+
+.options reltol=1e-4 method=gear
+
+.control
+set num_threads=1
+save vidd#branch vibias#branch
+let index = 0
+let fast = vector(3)
+let slow = vector(3)
+let off = vector(3)
+foreach place low mid high
+  alterparam cm = $place
+  reset
+  tran 10n 80u 0 20n
+  let supply = i(vidd) + i(vibias)
+  meas tran supply_fast avg supply from=9u to=10u
+  meas tran supply_slow avg supply from=55u to=60u
+  meas tran supply_off avg supply from=75u to=80u
+  let const.fast[index] = supply_fast
+  let const.slow[index] = supply_slow
+  let const.off[index] = supply_off
+  let const.index = index + 1
+end
+
+* largest over the common modes
+let iq_fast_ua = 1e6*vecmax(fast)
+let iq_slow_ua = 1e6*vecmax(slow)
+let ipd_na = 1e9*vecmax(off)
+print iq_fast_ua iq_slow_ua ipd_na
+.endc
+
+.end

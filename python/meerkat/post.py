@@ -1,0 +1,123 @@
+"""Post steps of the loop and gm testbenches: figures from the AC raw files of one run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError, RawFileError
+from .loop import dc_gain_db, gain_at, phase_margin, unity_gain_frequency
+from .picks import worst_max, worst_min
+from .raw import read_raw
+
+MODES = ("fast", "slow")
+COMMON_MODES = ("low", "mid", "high")
+
+# gm.sp steps the common mode from 0 to vdd in this many equal steps
+GM_STEPS = 40
+GM_FREQUENCY_HZ = {"fast": 100e3, "slow": 10e3}
+
+# Above the dominant pole and below the crossing the loop gain lags by about 90 deg.
+# Further off, |T| at the probe frequency no longer scales with the input gm.
+GM_PHASE_TOLERANCE_DEG = 20
+
+
+def loop_gain(path):
+    """Frequency and complex loop gain of one AC raw file."""
+    data = read_raw(path)
+    if not data.is_complex:
+        raise RawFileError(path, f"plot {data.plotname!r} is not an AC sweep")
+    if "loop_gain" not in data:
+        raise RawFileError(path, f"has no loop_gain vector, only {', '.join(data.names)}")
+    return data.scale.real, data["loop_gain"]
+
+
+def measure(path, *functions):
+    """Each function(freq, gain) on one raw file, with the file named in any error."""
+    freq, gain = loop_gain(path)
+    try:
+        return [function(freq, gain) for function in functions]
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def loop_figures(folder):
+    figures = {}
+    for mode in MODES:
+        crossings, margins = {}, {}
+        for place in COMMON_MODES:
+            path = folder / f"loop_{mode}_{place}.raw"
+            gain, crossings[place], margins[place] = measure(path, dc_gain_db, unity_gain_frequency, phase_margin)
+            if place == "mid":
+                figures[f"gain_{mode}_db"] = gain
+        if mode == "fast":
+            figures["ugf_fast_mhz"] = worst_min(crossings)[1] / 1e6
+        figures[f"pm_{mode}_deg"] = worst_min(margins)[1]
+    order = ("gain_fast_db", "gain_slow_db", "ugf_fast_mhz", "pm_fast_deg", "pm_slow_deg")
+    return {name: figures[name] for name in order}
+
+
+def gm_reading(freq, gain, frequency):
+    """|T| at the probe frequency, which is gm / (2 pi f Cc) where one pole dominates."""
+    value = gain_at(freq, gain, frequency)
+    lag = math.degrees(np.angle(value))
+    if abs(lag + 90) > GM_PHASE_TOLERANCE_DEG:
+        raise MeasurementError(
+            f"the loop gain phase at {frequency:g} Hz is {lag:.1f} deg, not near -90 deg, "
+            "so |T| there does not follow the input gm"
+        )
+    if abs(value) <= 1:
+        raise MeasurementError(f"|T| is {abs(value):.3g} at {frequency:g} Hz, past the crossing")
+    return abs(value)
+
+
+def gm_figures(folder):
+    figures = {}
+    for mode in MODES:
+        readings, crossings = {}, {}
+
+        def reading(freq, gain):
+            return gm_reading(freq, gain, GM_FREQUENCY_HZ[mode])
+
+        for step in range(GM_STEPS + 1):
+            path = folder / f"gm_{mode}_{step}.raw"
+            readings[step], crossings[step] = measure(path, reading, unity_gain_frequency)
+        highest, lowest = worst_max(readings)[1], worst_min(readings)[1]
+        figures[f"gm_dev_{mode}_pct"] = 100 * (highest - lowest) / (highest + lowest)
+        figures[f"ugf_min_{mode}_mhz"] = worst_min(crossings)[1] / 1e6
+    order = ("gm_dev_fast_pct", "gm_dev_slow_pct", "ugf_min_fast_mhz", "ugf_min_slow_mhz")
+    return {name: figures[name] for name in order}
+
+
+BENCHES = {"loop": loop_figures, "gm": gm_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meerkat.post", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give the run folder, or set SIGNOFF_DIR")
+
+    # Figures are printed only once all of them are known, so a failed run prints none.
+    try:
+        figures = BENCHES[args.bench](Path(folder))
+    except (RawFileError, MeasurementError) as error:
+        print(f"error: meerkat.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: meerkat.post {args.bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+* meerkat_bias: reference tree, cascode and class-AB references, power-down clamps
+.subckt meerkat_bias IBIAS EN MODE VBPT VSW VBPS VBNS VBPA VCP VCN VABP VABN ENB MODEB VDD VSS
+
+* enable and mode inverters
+XMIE1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMIE2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMIM1 MODEB MODE VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMIM2 MODEB MODE VDD VDD sg13_hv_pmos w=2u l=0.45u
+
+* root: IBIAS is cut off in power-down so the pin draws nothing
+XMRS NR EN IBIAS VSS sg13_hv_nmos w=4u l=0.45u
+* 5 uA at 0.5 uA/um, IC about 5
+XMR0 NR NR VSS VSS sg13_hv_nmos w=10u l=2u
+
+* unscaled legs from the root
+* 1 uA feed into the scaled root
+XMR1 VBPT NR VSS VSS sg13_hv_nmos w=2u l=2u
+* 1 uA through the switch-reference stack
+XMR2 VSW NR VSS VSS sg13_hv_nmos w=2u l=2u
+* 2 uA through the VCP level shift
+XMR3 VCP NR VSS VSS sg13_hv_nmos w=4u l=2u
+
+* scaled root, also the tail gate: 1 uA into 2 um (fast) or 20 um (slow)
+XMP0 VBPT VBPT VDD VDD sg13_hv_pmos w=2u l=2u
+XMP1 PSLOW VBPT VDD VDD sg13_hv_pmos w=18u l=2u ng=2
+XMP2 PSLOW MODE VBPT VDD sg13_hv_pmos w=2u l=0.45u
+
+* VBNS leg, 16 uA in fast mode so the node settles inside the wake-up budget
+XMN0 VBNS VBPT VDD VDD sg13_hv_pmos w=32u l=2u ng=4
+XMN1 VBNS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
+
+* VBPS leg, 16 uA, diode at the top sources' density (0.2 uA/um)
+XMS0 VBPS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
+XMS1 VBPS VBPS VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+
+* switch reference: two pMOS drops below VDD, mode independent
+XMW1 SWREF SWREF VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+XMW2 VSW VSW SWREF SWREF sg13_hv_pmos w=16u l=2u ng=2
+
+* VCP: 0.3 V across rppd in fast mode and 0.2 V in slow mode, where the output pMOS leaves
+* the top cascode less room, then a diode at the cascodes' density in each mode
+XRCP0 VDD RCP1 VSS rppd w=0.5u l=48u
+XMCPR RCP1 MODE VDD VDD sg13_hv_pmos w=4u l=0.45u
+XRCP1 RCP1 RCP VSS rppd w=0.5u l=240u
+XMC0 VCP VCP RCP VDD sg13_hv_pmos w=12u l=1u ng=2
+XMC1 CPSLOW VCP RCP VDD sg13_hv_pmos w=108u l=1u ng=12
+XMC2 CPSLOW MODE VCP VDD sg13_hv_pmos w=2u l=0.45u
+
+* VCN: the same from below, fed 2 uA from the switch-reference diode
+XMD0 VCN SWREF VDD VDD sg13_hv_pmos w=32u l=2u ng=4
+XMD1 VCN VCN RCN VSS sg13_hv_nmos w=4.8u l=1u
+XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=43.2u l=1u ng=4
+XMD3 CNSLOW MODEB VCN VSS sg13_hv_nmos w=2u l=0.45u
+XRCN1 RCN RCN1 VSS rppd w=0.5u l=240u
+XMCNR RCN1 MODEB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XRCN0 RCN1 VSS VSS rppd w=0.5u l=48u
+
+* VABP stack: output-pMOS replica and control-pMOS replica in its own well; the replica
+* follows the part of the output device that is active in each mode
+XMA0 ABP1 ABP1 VDD VDD sg13_hv_pmos w=8u l=0.5u
+XMA1 ABPFAST ABP1 VDD VDD sg13_hv_pmos w=3.6u l=0.5u
+XMA2 ABPFAST MODEB ABP1 VDD sg13_hv_pmos w=2u l=0.45u
+XMA3 VABP VABP ABP1 ABP1 sg13_hv_pmos w=10u l=1u
+XMA4 VABP VBNS VSS VSS sg13_hv_nmos w=15u l=2u ng=2
+
+* VABN stack: output-nMOS replica and control-nMOS replica, body at VSS like the control device
+XMB0 ABN1 ABN1 VSS VSS sg13_hv_nmos w=3.4u l=1u
+XMB1 ABNFAST ABN1 VSS VSS sg13_hv_nmos w=1.5u l=1u
+XMB2 ABNFAST MODE ABN1 VSS sg13_hv_nmos w=2u l=0.45u
+XMB3 VABN VABN ABN1 VSS sg13_hv_nmos w=4u l=1u
+XMB4 VABN VBPS VDD VDD sg13_hv_pmos w=50u l=2u ng=4
+
+* power-down clamps
+XMK0 NR ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMK1 VBPT EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK2 VBNS ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMK3 VBPS EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK4 VSW EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK5 VBPA EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK6 VCP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK7 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMK8 VABP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMK9 VABN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* estimated wire loads
+XW0 NR VSS cparasitic c=5f
+XW1 PSLOW VSS cparasitic c=5f
+XW2 SWREF VSS cparasitic c=5f
+XW3 RCP VSS cparasitic c=5f
+XW4 CPSLOW VSS cparasitic c=5f
+XW5 RCN VSS cparasitic c=5f
+XW11 RCP1 VSS cparasitic c=5f
+XW12 RCN1 VSS cparasitic c=5f
+XW6 CNSLOW VSS cparasitic c=5f
+XW7 ABP1 VSS cparasitic c=5f
+XW8 ABPFAST VSS cparasitic c=5f
+XW9 ABN1 VSS cparasitic c=5f
+XW10 ABNFAST VSS cparasitic c=5f
+.ends meerkat_bias

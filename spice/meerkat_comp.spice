@@ -1,0 +1,28 @@
+* meerkat_comp: cascode Miller capacitors, doubled in slow mode
+.subckt meerkat_comp OUT CCP CCN MODE MODEB EN ENB VDD VSS
+
+* 2.8 pF to each cascode source; bottom plates on OUT, the stiffest node
+XC0 CCP OUT cap_cmim w=43.2u l=43.2u
+XC1 CCN OUT cap_cmim w=43.2u l=43.2u
+
+* slow-mode pair, switched in at the cascode side
+XC2 CPSLOW OUT cap_cmim w=43.2u l=43.2u
+XC3 CNSLOW OUT cap_cmim w=43.2u l=43.2u
+XM0 CPSLOW MODE CCP VDD sg13_hv_pmos w=4u l=0.45u
+XM1 CNSLOW MODEB CCN VSS sg13_hv_nmos w=2u l=0.45u
+
+* fast mode: free plates tied to OUT, so they hold no charge and stay inside the rails
+XM2 CPSLOW MODE OUT VSS sg13_hv_nmos w=1u l=0.45u
+XM3 CPSLOW MODEB OUT VDD sg13_hv_pmos w=2u l=0.45u
+XM4 CNSLOW MODE OUT VSS sg13_hv_nmos w=1u l=0.45u
+XM5 CNSLOW MODEB OUT VDD sg13_hv_pmos w=2u l=0.45u
+
+* power-down clamps
+XM6 CCP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
+XM7 CCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* estimated wire loads: 20 fF/pF of bottom plate, 5 fF a net
+XW0 OUT VSS cparasitic c=224f
+XW1 CPSLOW VSS cparasitic c=5f
+XW2 CNSLOW VSS cparasitic c=5f
+.ends meerkat_comp

@@ -1,0 +1,33 @@
+* meerkat_input: complementary pairs with constant-gm current switching
+.subckt meerkat_input INP INN VBPT VSW VBPA NP NM PP PM VDD VSS
+
+* tail, 40 uA fast and 4 uA slow, same density as the scaled root
+XM0 PT VBPT VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+
+* p pair, IC about 0.3, wells at the tail node
+XM1 PP INP PT PT sg13_hv_pmos w=240u l=1u ng=24
+XM2 PM INN PT PT sg13_hv_pmos w=240u l=1u ng=24
+
+* current switch: takes the tail once the common mode nears VSW
+XM3 SWD VSW PT PT sg13_hv_pmos w=60u l=1u ng=6
+
+* switch mirror: n tail and an In/4 branch for the top adders
+XM4 SWD SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
+XM5 NT SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
+XM6 VBPA SWD VSS VSS sg13_hv_nmos w=10u l=2u
+
+* n pair, sized for the p pair's gm at full tail
+XM7 NP INP NT VSS sg13_hv_nmos w=90u l=1u ng=9
+XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
+
+* In/2 back into each top node, so the floating branches carry a constant current;
+* the diode runs at In/4 to save supply current
+XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XM10 NP VBPA VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+XM11 NM VBPA VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+
+* estimated wire loads
+XW0 PT VSS cparasitic c=5f
+XW1 SWD VSS cparasitic c=5f
+XW2 NT VSS cparasitic c=5f
+.ends meerkat_input

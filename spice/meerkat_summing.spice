@@ -1,0 +1,27 @@
+* meerkat_summing: folded-cascode summing stage with the floating current source
+.subckt meerkat_summing NP NM PP PM VBPS VCP VCN VABP VABN GP GN VDD VSS
+
+* top sources, 20 uA fast, IC about 3 with long L
+XM0 NM VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
+XM1 NP VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
+
+* top cascodes, IC below 1
+XM2 LP VCP NM VDD sg13_hv_pmos w=120u l=1u ng=12
+XM3 GP VCP NP VDD sg13_hv_pmos w=120u l=1u ng=12
+
+* floating current source, biased as the class-AB control so both branches match
+XM4 LN VABP LP LP sg13_hv_pmos w=10u l=1u
+XM5 LP VABN LN VSS sg13_hv_nmos w=4u l=1u
+
+* bottom cascodes
+XM6 LN VCN PM VSS sg13_hv_nmos w=48u l=1u ng=4
+XM7 GN VCN PP VSS sg13_hv_nmos w=48u l=1u ng=4
+
+* bottom mirror, input at the left cascode drain
+XM8 PM LN VSS VSS sg13_hv_nmos w=120u l=2u ng=12
+XM9 PP LN VSS VSS sg13_hv_nmos w=120u l=2u ng=12
+
+* estimated wire loads
+XW0 LP VSS cparasitic c=5f
+XW1 LN VSS cparasitic c=5f
+.ends meerkat_summing
