@@ -25,7 +25,7 @@ test: venv
 signoff: venv
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $$(nproc) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -31,7 +31,9 @@ rinn fb inn 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node lets the operating point converge at every common mode.
+* Without it ngspice can fall back to a transient op that settles in a dead state.
+.options reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set num_threads=1

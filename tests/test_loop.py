@@ -70,6 +70,8 @@ def test_wrong_sign_convention_raises():
     freq = sweep()
     with pytest.raises(MeasurementError, match="positive at DC"):
         phase_margin(freq, -two_pole(freq, *LOOPS[1]))
+    with pytest.raises(MeasurementError, match="positive at DC"):
+        dc_gain_db(freq, -two_pole(freq, *LOOPS[1]))
 
 
 def test_tolerances_catch_a_halved_frequency_and_a_flipped_phase():

@@ -102,10 +102,23 @@ def test_truncated_raw(loop_folder, capsys):
 
 def test_loop_that_never_crosses(loop_folder, capsys):
     write_raw(loop_folder / "loop_fast_low.raw", two_pole(0.5, 600.0, 30e6))
-    assert main(["loop", str(loop_folder)]) == 1
+    assert main(["loop", str(loop_folder)]) == 0
     out, err = capsys.readouterr()
-    assert out == ""
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert "ugf_fast_mhz" not in printed and "pm_fast_deg" not in printed
+    assert set(printed) == {"gain_fast_db", "gain_slow_db", "pm_slow_deg"}
+    assert "ugf_fast_mhz not measured" in err and "pm_fast_deg not measured" in err
     assert "loop_fast_low.raw" in err and "does not fall through 1" in err
+
+
+def test_loop_with_positive_feedback_at_dc(loop_folder, capsys):
+    write_raw(loop_folder / "loop_slow_mid.raw", -two_pole(1e4, 50.0, 30e6))
+    assert main(["loop", str(loop_folder)]) == 0
+    out, err = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert set(printed) == {"gain_fast_db", "ugf_fast_mhz", "pm_fast_deg"}
+    assert "gain_slow_db not measured" in err and "pm_slow_deg not measured" in err
+    assert "T must be positive at DC" in err
 
 
 def test_wrong_vector(loop_folder, capsys):
@@ -142,9 +155,11 @@ def test_gm_figures(tmp_path, capsys):
 def test_gm_probe_below_the_first_pole(tmp_path, capsys):
     gm_folder(tmp_path, np.full(GM_STEPS + 1, 200e-6), np.full(GM_STEPS + 1, 20e-6))
     write_raw(tmp_path / "gm_slow_20.raw", two_pole(1e4, 1e5, 5e6))
-    assert main(["gm", str(tmp_path)]) == 1
+    assert main(["gm", str(tmp_path)]) == 0
     out, err = capsys.readouterr()
-    assert out == ""
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert set(printed) == {"gm_dev_fast_pct", "ugf_min_fast_mhz"}
+    assert "gm_dev_slow_pct not measured" in err and "ugf_min_slow_mhz not measured" in err
     assert "gm_slow_20.raw" in err and "not near -90 deg" in err
 
 

@@ -6,8 +6,9 @@ from .errors import MeasurementError
 
 
 def dc_gain_db(freq, gain):
-    """Magnitude of the loop gain at the lowest swept frequency, in dB."""
+    """Magnitude of the loop gain at the lowest swept frequency, in dB, where T > 0 is negative feedback."""
     freq, gain = _sweep(freq, gain)
+    _unwrapped_phase(freq, gain)
     magnitude = abs(gain[0])
     if magnitude == 0:
         raise MeasurementError(f"loop gain is zero at {freq[0]:g} Hz")

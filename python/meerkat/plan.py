@@ -10,48 +10,50 @@ class Target:
     role: str
     gm_id: float       # target inversion level (1/V)
     current: float     # design current in fast mode (A), at the common mode where the device conducts
-    slow_ratio: float  # slow-mode current over fast-mode current
+    slow_ratio: float  # slow-mode current over fast-mode current, 0 where the device is parked
 
 
 TARGETS = [
     # bias
     Target("xbias.xmr0", "nmos", "root diode, IC about 5", 11, 5e-6, 1),
-    Target("xbias.xmp0", "pmos", "scaled root and tail gate", 10, 1e-6, 1),
-    Target("xbias.xmn1", "nmos", "VBNS diode", 11, 16e-6, 0.1),
-    Target("xbias.xms1", "pmos", "VBPS diode, top-source density", 13, 16e-6, 0.1),
-    Target("xbias.xmw1", "pmos", "switch reference, upper drop", 20, 1e-6, 1),
-    Target("xbias.xmw2", "pmos", "switch reference, lower drop", 20, 1e-6, 1),
-    Target("xbias.xmc0", "pmos", "VCP diode, cascode density", 18, 2e-6, 1),
-    Target("xbias.xmd1", "nmos", "VCN diode, cascode density", 18, 2e-6, 1),
-    Target("xbias.xma0", "pmos", "VABP stack, output replica", 12, 10e-6, 0.1),
-    Target("xbias.xma3", "pmos", "VABP stack, control replica", 10, 10e-6, 0.1),
-    Target("xbias.xmb0", "nmos", "VABN stack, output replica", 12, 10e-6, 0.1),
-    Target("xbias.xmb3", "nmos", "VABN stack, control replica", 10, 10e-6, 0.1),
+    Target("xbias.xmp0", "pmos", "scaled root, tail density", 7, 1e-6, 0.1),
+    Target("xbias.xmn1", "nmos", "VBNS diode", 10, 16e-6, 0.1),
+    Target("xbias.xms1", "pmos", "VBPS diode, top-source density", 12, 16e-6, 0.1),
+    Target("xbias.xmw1", "pmos", "switch reference, upper drop", 15, 1e-6, 1),
+    Target("xbias.xmw2", "pmos", "switch reference, lower drop", 15, 1e-6, 1),
+    Target("xbias.xmc0", "pmos", "VCP diode, cascode density", 14, 2e-6, 0.1),
+    Target("xbias.xmd1", "nmos", "VCN diode, cascode density", 16, 2e-6, 0.1),
+    Target("xbias.xma0", "pmos", "VABP stack, output replica", 10, 7.6e-6, 0.15),
+    Target("xbias.xma3", "pmos", "VABP stack, control replica", 7, 11e-6, 0.1),
+    Target("xbias.xmb0", "nmos", "VABN stack, output replica", 10, 5e-6, 0.2),
+    Target("xbias.xmb3", "nmos", "VABN stack, control replica", 10, 7e-6, 0.1),
     # input
-    Target("xin.xm0", "pmos", "tail", 10, 40e-6, 0.1),
-    Target("xin.xm1", "pmos", "p pair", 22, 20e-6, 0.1),
-    Target("xin.xm2", "pmos", "p pair", 22, 20e-6, 0.1),
-    Target("xin.xm3", "pmos", "current switch", 18, 40e-6, 0.1),
-    Target("xin.xm4", "nmos", "switch mirror diode", 12, 40e-6, 0.1),
+    Target("xin.xm0", "pmos", "tail", 7, 40e-6, 0.1),
+    Target("xin.xm1", "pmos", "p pair, IC about 1", 17, 20e-6, 0.1),
+    Target("xin.xm2", "pmos", "p pair, IC about 1", 17, 20e-6, 0.1),
+    Target("xin.xm3", "pmos", "current switch", 8, 40e-6, 0.1),
+    Target("xin.xm4", "nmos", "switch mirror diode", 8.5, 40e-6, 0.1),
     Target("xin.xm7", "nmos", "n pair", 20, 20e-6, 0.1),
     Target("xin.xm8", "nmos", "n pair", 20, 20e-6, 0.1),
-    Target("xin.xm9", "pmos", "adder diode", 12, 40e-6, 0.1),
+    Target("xin.xm9", "pmos", "adder diode, In/4", 9, 10e-6, 0.1),
     # summing
-    Target("xsum.xm0", "pmos", "top source, IC about 3", 13, 20e-6, 0.1),
-    Target("xsum.xm1", "pmos", "top source, IC about 3", 13, 20e-6, 0.1),
-    Target("xsum.xm2", "pmos", "top cascode, IC below 1", 18, 20e-6, 0.1),
-    Target("xsum.xm3", "pmos", "top cascode, IC below 1", 18, 20e-6, 0.1),
-    Target("xsum.xm4", "pmos", "floating source", 10, 10e-6, 0.1),
-    Target("xsum.xm5", "nmos", "floating source", 10, 10e-6, 0.1),
-    Target("xsum.xm6", "nmos", "bottom cascode", 18, 20e-6, 0.1),
-    Target("xsum.xm7", "nmos", "bottom cascode", 18, 20e-6, 0.1),
+    Target("xsum.xm0", "pmos", "top source, IC about 3", 12, 20e-6, 0.1),
+    Target("xsum.xm1", "pmos", "top source, IC about 3", 12, 20e-6, 0.1),
+    Target("xsum.xm2", "pmos", "top cascode, IC about 1", 14, 20e-6, 0.1),
+    Target("xsum.xm3", "pmos", "top cascode, IC about 1", 14, 20e-6, 0.1),
+    Target("xsum.xm4", "pmos", "floating source", 8, 10e-6, 0.1),
+    Target("xsum.xm5", "nmos", "floating source", 8, 10e-6, 0.1),
+    Target("xsum.xm6", "nmos", "bottom cascode", 15, 20e-6, 0.1),
+    Target("xsum.xm7", "nmos", "bottom cascode", 15, 20e-6, 0.1),
     Target("xsum.xm8", "nmos", "bottom mirror", 12, 40e-6, 0.1),
     Target("xsum.xm9", "nmos", "bottom mirror", 12, 40e-6, 0.1),
     # output
-    Target("xout.xm0", "pmos", "class-AB control", 10, 10e-6, 0.1),
-    Target("xout.xm1", "nmos", "class-AB control", 10, 10e-6, 0.1),
-    Target("xout.xm2", "pmos", "output, IC about 3", 12, 300e-6, 0.05),
-    Target("xout.xm3", "nmos", "output, IC about 3", 12, 300e-6, 0.05),
+    Target("xout.xm0", "pmos", "class-AB control", 7, 11e-6, 0.1),
+    Target("xout.xm1", "nmos", "class-AB control", 9, 11e-6, 0.1),
+    Target("xout.xm2", "pmos", "output, active quarter", 12, 75e-6, 0.2),
+    Target("xout.xm4", "pmos", "output, parked in slow mode", 12, 225e-6, 0),
+    Target("xout.xm3", "nmos", "output, active quarter", 11, 75e-6, 0.2),
+    Target("xout.xm7", "nmos", "output, parked in slow mode", 11, 225e-6, 0),
 ]
 
 # Sources and cascodes whose saturation margin is printed at the extreme corners

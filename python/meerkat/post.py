@@ -45,19 +45,32 @@ def measure(path, *functions):
 
 
 def loop_figures(folder):
-    figures = {}
+    """Figures of the loop bench; one that can't be measured holds its MeasurementError."""
+    results = {}
     for mode in MODES:
-        crossings, margins = {}, {}
         for place in COMMON_MODES:
             path = folder / f"loop_{mode}_{place}.raw"
-            gain, crossings[place], margins[place] = measure(path, dc_gain_db, unity_gain_frequency, phase_margin)
-            if place == "mid":
-                figures[f"gain_{mode}_db"] = gain
-        if mode == "fast":
-            figures["ugf_fast_mhz"] = worst_min(crossings)[1] / 1e6
-        figures[f"pm_{mode}_deg"] = worst_min(margins)[1]
-    order = ("gain_fast_db", "gain_slow_db", "ugf_fast_mhz", "pm_fast_deg", "pm_slow_deg")
-    return {name: figures[name] for name in order}
+            freq, gain = loop_gain(path)
+            for function in (dc_gain_db, unity_gain_frequency, phase_margin):
+                try:
+                    results[mode, place, function] = function(freq, gain)
+                except MeasurementError as error:
+                    results[mode, place, function] = MeasurementError(f"{path}: {error}")
+
+    def figure(mode, function, places, scale=1.0):
+        values = {place: results[mode, place, function] for place in places}
+        for value in values.values():
+            if isinstance(value, MeasurementError):
+                return value
+        return worst_min(values)[1] * scale
+
+    return {
+        "gain_fast_db": figure("fast", dc_gain_db, ["mid"]),
+        "gain_slow_db": figure("slow", dc_gain_db, ["mid"]),
+        "ugf_fast_mhz": figure("fast", unity_gain_frequency, COMMON_MODES, 1e-6),
+        "pm_fast_deg": figure("fast", phase_margin, COMMON_MODES),
+        "pm_slow_deg": figure("slow", phase_margin, COMMON_MODES),
+    }
 
 
 def gm_reading(freq, gain, frequency):
@@ -75,6 +88,7 @@ def gm_reading(freq, gain, frequency):
 
 
 def gm_figures(folder):
+    """Figures of the gm bench; one that can't be measured holds its MeasurementError."""
     figures = {}
     for mode in MODES:
         readings, crossings = {}, {}
@@ -82,9 +96,13 @@ def gm_figures(folder):
         def reading(freq, gain):
             return gm_reading(freq, gain, GM_FREQUENCY_HZ[mode])
 
-        for step in range(GM_STEPS + 1):
-            path = folder / f"gm_{mode}_{step}.raw"
-            readings[step], crossings[step] = measure(path, reading, unity_gain_frequency)
+        try:
+            for step in range(GM_STEPS + 1):
+                path = folder / f"gm_{mode}_{step}.raw"
+                readings[step], crossings[step] = measure(path, reading, unity_gain_frequency)
+        except MeasurementError as error:
+            figures[f"gm_dev_{mode}_pct"] = figures[f"ugf_min_{mode}_mhz"] = error
+            continue
         highest, lowest = worst_max(readings)[1], worst_min(readings)[1]
         figures[f"gm_dev_{mode}_pct"] = 100 * (highest - lowest) / (highest + lowest)
         figures[f"ugf_min_{mode}_mhz"] = worst_min(crossings)[1] / 1e6
@@ -104,18 +122,22 @@ def main(argv=None):
     if not folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
 
-    # Figures are printed only once all of them are known, so a failed run prints none.
+    # A missing or garbled raw file voids the run. A figure that can't be measured on a good
+    # file is left out with its reason, so signoff reports that row as giving no value.
     try:
         figures = BENCHES[args.bench](Path(folder))
-    except (RawFileError, MeasurementError) as error:
+    except RawFileError as error:
         print(f"error: meerkat.post {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if not math.isfinite(value):
+        if isinstance(value, MeasurementError):
+            print(f"meerkat.post {args.bench}: {name} not measured: {value}", file=sys.stderr)
+        elif not math.isfinite(value):
             print(f"error: meerkat.post {args.bench}: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if not isinstance(value, MeasurementError):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

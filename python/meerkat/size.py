@@ -29,7 +29,7 @@ MARGIN_FLOOR = 0.1
 # A device below this share of its design current is taken as off.
 OFF_SHARE = 0.05
 
-OUTPUT_DEVICES = ("xout.xm2", "xout.xm3")
+OUTPUT_DEVICES = ("xout.xm2", "xout.xm4", "xout.xm3", "xout.xm7")
 OP_PARAMS = ("ids", "gm", "vds", "vdss", "vgs", "sdint")
 
 # Stack devices that have no target of their own are judged against the device whose current they carry.
@@ -51,8 +51,8 @@ BRANCHES = (
     ("bottom cascode", ("xsum.xm7",)),
     ("class-AB control pMOS", ("xout.xm0",)),
     ("class-AB control nMOS", ("xout.xm1",)),
-    ("output pMOS", ("xout.xm2",)),
-    ("output nMOS", ("xout.xm3",)),
+    ("output pMOS", ("xout.xm2", "xout.xm4")),
+    ("output nMOS", ("xout.xm3", "xout.xm7")),
 )
 
 # class-AB references: output replica, control replica, current source
@@ -449,7 +449,9 @@ class Report:
         return design_current(self.targets[PARTNERS.get(path, path)], self.mode)
 
     def is_off(self, path, op):
-        return op.device(path).ids < OFF_SHARE * self.reference_current(path)
+        # a device parked in this mode has no design current and counts as off
+        reference = self.reference_current(path)
+        return reference == 0 or op.device(path).ids < OFF_SHARE * reference
 
     def role(self, path):
         return self.targets[path].role if path in self.targets else EXTRA_ROLES[path]
