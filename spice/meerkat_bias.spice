@@ -37,7 +37,7 @@ XMS1 VBPS VBPS VDD VDD sg13_hv_pmos w=128u l=2u ng=16
 XMW1 SWREF SWREF VDD VDD sg13_hv_pmos w=16u l=2u ng=2
 XMW2 VSW VSW SWREF SWREF sg13_hv_pmos w=16u l=2u ng=2
 
-* VCP: 0.3 V across rppd in fast mode and 0.2 V in slow mode, where the output pMOS leaves
+* VCP: 0.3 V across rppd in fast mode and 0.25 V in slow mode, where the output pMOS leaves
 * the top cascode less room, then a diode at the cascodes' density in each mode
 XRCP0 VDD RCP1 VSS rppd w=0.5u l=48u
 XMCPR RCP1 MODE VDD VDD sg13_hv_pmos w=4u l=0.45u

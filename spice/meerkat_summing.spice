@@ -1,5 +1,5 @@
 * meerkat_summing: folded-cascode summing stage with the floating current source
-.subckt meerkat_summing NP NM PP PM VBPS VCP VCN VABP VABN GP GN VDD VSS
+.subckt meerkat_summing NP NM PP PM VBPS VCP VCN VABP GP GN VDD VSS
 
 * top sources, 20 uA fast, IC about 3 with long L
 XM0 NM VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
@@ -9,9 +9,10 @@ XM1 NP VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
 XM2 LP VCP NM VDD sg13_hv_pmos w=120u l=1u ng=12
 XM3 GP VCP NP VDD sg13_hv_pmos w=120u l=1u ng=12
 
-* floating current source, biased as the class-AB control so both branches match
-XM4 LN VABP LP LP sg13_hv_pmos w=10u l=1u
-XM5 LP VABN LN VSS sg13_hv_nmos w=4u l=1u
+* Floating source: a pMOS at the control pMOS's density, gate at VABP, so LP sits near GP.
+* Its nMOS twin was left out because the mirror diode holds LN below GN, so the nMOS took the
+* whole branch and dropped LP to triode.
+XM4 LN VABP LP LP sg13_hv_pmos w=16u l=1u ng=2
 
 * bottom cascodes
 XM6 LN VCN PM VSS sg13_hv_nmos w=48u l=1u ng=4
