@@ -44,20 +44,26 @@ and the two branches no longer matched (``make size MODE=slow``, floating source
 margin). The floating source is now a single pMOS at the control pMOS's density with its gate
 at VABP, so LP sits near GP.
 
-Open-loop gain changes sign at ff_hot in slow mode
+Open-loop gain changed sign at ff_hot in slow mode
 --------------------------------------------------
-This one is still open. At ff_hot (3.6 V, 105 C) in slow mode, with the input at mid-supply,
-the loop bench reads a loop gain of 75 dB at -179 degrees at 1 Hz, rising to -90 degrees by
-1 kHz. That is a right-half-plane pole in the open loop. The closed follower is stable and
-accurate (row function, 0.07 mV at ff_hot), but the open loop would latch. A scratch deck that
-injects a test current into GP with the loop open for AC shows a negative resistance of about
--34 MOhm at GP and GN at 3.6 V and a positive one at 2.7 V, at any temperature. Turning off
-impact ionization in a private copy of the kit's nMOS model made it positive again, so the cause
-is the substrate current of the class-AB control nMOS. That device holds GP - GN, about 2.6 V,
-and its substrate current leaves GP and grows when GN falls. Lengthening the control devices to
-2 and 4 um changed nothing. The next step is to split that voltage, for example with an nMOS
-cascode in series with the control nMOS and its replica. Rows gain_slow and pm_slow stay in the
-pending list for ff_hot.
+At ff_hot (3.6 V, 105 C) in slow mode, with the input at mid-supply, the loop bench read a loop
+gain of 75 dB at -179 degrees at 1 Hz, rising to -90 degrees by 1 kHz. That is a right-half-plane
+pole in the open loop. The closed follower stayed stable and accurate (row function), but the open
+loop would latch, and rows gain_slow and pm_slow gave no value at that corner. A scratch deck that
+injects a test current into GP with the loop open for AC showed a resistance of about -34 MOhm at
+GP and GN at 3.6 V and a positive one at 2.7 V, at any temperature. Turning off impact ionization
+in a private copy of the kit's nMOS model made it positive again, so the cause is the substrate
+current of the class-AB control nMOS. That device holds GP - GN, about 2.6 V, and its substrate
+current leaves GP and grows when GN falls.
+
+Lengthening the control devices at the same density (2 and 4 um) changed nothing, because the
+substrate current goes with gm/ID, not with length. In slow mode the control nMOS is now a
+narrow, long device (0.5 um by 4 um) at low gm/ID, and the usual 4 um by 1 um device joins it in
+fast mode, where the VABN stack would otherwise run out of headroom at ss_cold. In slow mode the
+wide device's gate is switched to its source. Its replica in the VABN stack is split the same
+way. The scratch deck then reads
++120 MOhm at GP, and the slow-mode gain at ff_hot is 94.6 dB with 87 degrees of margin
+(``signoff sim`` of bench loop at ff_hot).
 
 Operating points of the AC benches
 ----------------------------------
@@ -75,3 +81,21 @@ ff_hot also hid the fast-mode figures at that corner. The post now leaves out on
 can't measure and says why in its log, so signoff reports that row as giving no value and
 judges the rest. A negative DC loop gain now also stops the gain reading, not only the phase
 margin, because a gain with positive feedback at DC is no open-loop gain.
+A floating node failed two offset samples
+-----------------------------------------
+The first cut of that split parked the wide replica with a pMOS switch in series with its drain.
+In power-down VABN is clamped to VSS, where the pMOS switch can't conduct, so the node between
+switch and replica floated. Two of the 100 offset samples then failed their power-down operating
+point with "timestep too small" (``signoff run``, offset at tt). The wide devices are now parked
+at the gate with two nMOS switches, one to VABN and one to the source, so every node has a path
+in every mode and in power-down.
+
+Slow-mode class-AB minimum current
+----------------------------------
+This one is still open. With the narrow control nMOS, the class-AB loop no longer holds a minimum
+current in slow mode. When the follower sits at VDD - 0.3 V and the output sources its full load
+current, the output nMOS turns off and GN falls until the output-side bottom cascode leaves
+saturation (``make size MODE=slow``, OUT high, -52 mV at ss_hot and -92 mV at ff_hot). The rows
+that this could touch (function, swing and gain at mid-supply) are met at every corner, but a
+slow-mode output that crosses over from sourcing to sinking will do so with a dead band. A
+minimum-current clamp on GN in slow mode is the likely fix.

@@ -48,7 +48,7 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - medium
      - The scaled root has its own 1 uA feed. The output nMOS is 1 um long, because at 0.5 um
        its DIBL raised the slow-mode current at the top of the input range. The In/2 adders take
-       their diode current at In/4. Worst slow-mode current 47.4 uA at tt.
+       their diode current at In/4. Worst slow-mode current 45.2 uA at tt.
      - row iq_slow (bench supply), branch table of ``make size MODE=slow``
    * - R5
      - The core does not fit 120 x 120 um.
@@ -62,8 +62,10 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
        shift is 0.3 V in fast mode and 0.2 V in slow mode. That alone left the top cascode below
        saturation at ff_hot in slow mode, so three quarters of each output device is parked in
        slow mode. The active quarter then runs at four times the density and lifts GP and GN by
-       about 60 mV. At ff_hot in slow mode the cascodes keep 33 to 86 mV, and the open loop there
-       has a further fault of its own (see the design notes), so gain_slow stays pending at ff_hot.
+       about 60 mV. At ff_hot in slow mode the cascodes keep 33 to 86 mV with the output at
+       mid-supply. A further fault at that corner, a negative common-mode conductance from the
+       substrate current of the class-AB control nMOS, was fixed as the design notes describe.
+       The worst slow-mode gain is 89.0 dB at ss_hot.
      - row gain_slow, stack margins of ``make size MODE=slow``
    * - R7
      - The wake-up bench would pass an amplifier that never wakes, since OUT rests at VDD/2.
@@ -82,7 +84,7 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - medium
      - Transmission gates tie the free plates to OUT in fast mode, and CCP and CCN are clamped
        in power-down. The function bench runs a slow conversion, a mode change in power-down and
-       fast conversions at 0.3 V and VDD - 0.3 V. Worst error 0.051 mV at ff_hot.
+       fast conversions at 0.3 V and VDD - 0.3 V. Worst error 0.040 mV at ff_hot.
      - row function
    * - R10
      - No saturation margin above GP at ff_hot when the output sinks.

@@ -29,7 +29,7 @@ XMP2 PSLOW MODE VBPT VDD sg13_hv_pmos w=2u l=0.45u
 XMN0 VBNS VBPT VDD VDD sg13_hv_pmos w=32u l=2u ng=4
 XMN1 VBNS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
 
-* VBPS leg, 16 uA, diode at the top sources' density (0.2 uA/um)
+* VBPS leg, 16 uA, diode at the top sources' density (0.125 uA/um)
 XMS0 VBPS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
 XMS1 VBPS VBPS VDD VDD sg13_hv_pmos w=128u l=2u ng=16
 
@@ -63,11 +63,15 @@ XMA2 ABPFAST MODEB ABP1 VDD sg13_hv_pmos w=2u l=0.45u
 XMA3 VABP VABP ABP1 ABP1 sg13_hv_pmos w=10u l=1u
 XMA4 VABP VBNS VSS VSS sg13_hv_nmos w=15u l=2u ng=2
 
-* VABN stack: output-nMOS replica and control-nMOS replica, body at VSS like the control device
+* VABN stack: output-nMOS replica and control-nMOS replica, body at VSS like the control device;
+* both follow the parts of the output and control devices that are active in each mode
 XMB0 ABN1 ABN1 VSS VSS sg13_hv_nmos w=3.4u l=1u
 XMB1 ABNFAST ABN1 VSS VSS sg13_hv_nmos w=1.5u l=1u
 XMB2 ABNFAST MODE ABN1 VSS sg13_hv_nmos w=2u l=0.45u
-XMB3 VABN VABN ABN1 VSS sg13_hv_nmos w=4u l=1u
+XMB3 VABN VABN ABN1 VSS sg13_hv_nmos w=0.5u l=4u
+XMB5 VABN ABNCTRL ABN1 VSS sg13_hv_nmos w=4u l=1u
+XMB6 ABNCTRL MODE VABN VSS sg13_hv_nmos w=1u l=0.45u
+XMB7 ABNCTRL MODEB ABN1 VSS sg13_hv_nmos w=1u l=0.45u
 XMB4 VABN VBPS VDD VDD sg13_hv_pmos w=50u l=2u ng=4
 
 * power-down clamps
@@ -86,14 +90,15 @@ XMK9 VABN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XW0 NR VSS cparasitic c=5f
 XW1 PSLOW VSS cparasitic c=5f
 XW2 SWREF VSS cparasitic c=5f
-XW3 RCP VSS cparasitic c=5f
-XW4 CPSLOW VSS cparasitic c=5f
-XW5 RCN VSS cparasitic c=5f
-XW11 RCP1 VSS cparasitic c=5f
-XW12 RCN1 VSS cparasitic c=5f
-XW6 CNSLOW VSS cparasitic c=5f
-XW7 ABP1 VSS cparasitic c=5f
-XW8 ABPFAST VSS cparasitic c=5f
-XW9 ABN1 VSS cparasitic c=5f
-XW10 ABNFAST VSS cparasitic c=5f
+XW3 RCP1 VSS cparasitic c=5f
+XW4 RCP VSS cparasitic c=5f
+XW5 CPSLOW VSS cparasitic c=5f
+XW6 RCN VSS cparasitic c=5f
+XW7 RCN1 VSS cparasitic c=5f
+XW8 CNSLOW VSS cparasitic c=5f
+XW9 ABP1 VSS cparasitic c=5f
+XW10 ABPFAST VSS cparasitic c=5f
+XW11 ABN1 VSS cparasitic c=5f
+XW12 ABNFAST VSS cparasitic c=5f
+XW13 ABNCTRL VSS cparasitic c=5f
 .ends meerkat_bias

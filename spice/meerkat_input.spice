@@ -4,7 +4,7 @@
 * tail, 40 uA fast and 4 uA slow, same density as the scaled root
 XM0 PT VBPT VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 
-* p pair, IC about 0.3, wells at the tail node
+* p pair near IC 1 (gm/ID 17), wells at the tail node
 XM1 PP INP PT PT sg13_hv_pmos w=240u l=1u ng=24
 XM2 PM INN PT PT sg13_hv_pmos w=240u l=1u ng=24
 
@@ -16,7 +16,7 @@ XM4 SWD SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
 XM5 NT SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
 XM6 VBPA SWD VSS VSS sg13_hv_nmos w=10u l=2u
 
-* n pair, sized for the p pair's gm at full tail
+* n pair at gm/ID 20, close to the p pair's gm at full tail
 XM7 NP INP NT VSS sg13_hv_nmos w=90u l=1u ng=9
 XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
 

@@ -1,9 +1,17 @@
 * meerkat_output: floating class-AB control and common-source output devices
 .subckt meerkat_output GP GN VABP VABN EN ENB MODE MODEB OUT VDD VSS
 
-* class-AB control, 10 uA each at rest; the pMOS sits in a well tied to GP
+* class-AB control; the pMOS sits in a well tied to GP
 XM0 GN VABP GP GP sg13_hv_pmos w=10u l=1u
-XM1 GP VABN GN VSS sg13_hv_nmos w=4u l=1u
+* The control nMOS holds GP - GN, 2.6 V at 3.6 V, and its substrate current leaves GP and grows
+* as GN falls. In slow mode only the narrow, long device conducts, at low gm/ID, so that this
+* current can't outweigh the cascodes' output conductance and turn the open-loop gain negative.
+* The wide device joins in fast mode, where it keeps the VABN stack out of the rail. In slow
+* mode its gate is tied to its source, so no node is left floating.
+XM1 GP VABN GN VSS sg13_hv_nmos w=0.5u l=4u
+XM12 GP VABNF GN VSS sg13_hv_nmos w=4u l=1u
+XM13 VABNF MODE VABN VSS sg13_hv_nmos w=1u l=0.45u
+XM14 VABNF MODEB GN VSS sg13_hv_nmos w=1u l=0.45u
 
 * output devices, 300 uA at rest in fast mode, gm/ID about 12; the nMOS is long because
 * its DIBL at VDS near VDD would otherwise raise the slow-mode current at the top of the range
@@ -27,4 +35,5 @@ XM11 GN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 * estimated wire loads
 XW0 GPFAST VSS cparasitic c=5f
 XW1 GNFAST VSS cparasitic c=5f
+XW2 VABNF VSS cparasitic c=5f
 .ends meerkat_output

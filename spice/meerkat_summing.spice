@@ -5,7 +5,7 @@
 XM0 NM VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
 XM1 NP VBPS VDD VDD sg13_hv_pmos w=160u l=2u ng=16
 
-* top cascodes, IC below 1
+* top cascodes, IC about 1, 1 um long for output resistance
 XM2 LP VCP NM VDD sg13_hv_pmos w=120u l=1u ng=12
 XM3 GP VCP NP VDD sg13_hv_pmos w=120u l=1u ng=12
 
@@ -14,7 +14,7 @@ XM3 GP VCP NP VDD sg13_hv_pmos w=120u l=1u ng=12
 * whole branch and dropped LP to triode.
 XM4 LN VABP LP LP sg13_hv_pmos w=16u l=1u ng=2
 
-* bottom cascodes
+* bottom cascodes, IC about 1
 XM6 LN VCN PM VSS sg13_hv_nmos w=48u l=1u ng=4
 XM7 GN VCN PP VSS sg13_hv_nmos w=48u l=1u ng=4
 

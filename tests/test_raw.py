@@ -11,7 +11,7 @@ from meerkat import RawFileError, read_raw, read_raw_plots
 from meerkat.loop import dc_gain_db, gain_at, unity_gain_frequency
 from meerkat.settle import settling_time
 
-CASES = Path(__file__).resolve().parent / "cases" / "raw"
+GENERATOR = Path(__file__).resolve().parent / "cases" / "raw" / "make_cases.py"
 
 DECK = """\
 rc lowpass round trip
@@ -35,10 +35,18 @@ RC = 1e3 * 1e-9
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    spec = importlib.util.spec_from_file_location("make_cases", GENERATOR)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# The cases are written afresh for each session, so no raw file is kept in the tree.
+@pytest.fixture(scope="session")
+def cases_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw_cases")
+    generator().write_cases(folder)
+    return folder
 
 
 def assert_same_plot(first, second):
@@ -48,18 +56,18 @@ def assert_same_plot(first, second):
     np.testing.assert_allclose(first.values, second.values, rtol=1e-14, atol=1e-300)
 
 
-# Committed cases
+# Generated cases
 
-def test_cases_match_their_generator():
+def test_generator_writes_every_case(cases_folder):
     cases = generator().cases()
-    assert sorted(path.name for path in CASES.glob("*.raw")) == sorted(cases)
+    assert sorted(path.name for path in cases_folder.glob("*.raw")) == sorted(cases)
     for name, blob in cases.items():
-        assert (CASES / name).read_bytes() == blob, f"{name} is stale, rerun make_cases.py"
+        assert (cases_folder / name).read_bytes() == blob
 
 
-def test_ac_case():
-    ascii_plot = read_raw(CASES / "ac_ascii.raw")
-    binary_plot = read_raw(CASES / "ac_binary.raw")
+def test_ac_case(cases_folder):
+    ascii_plot = read_raw(cases_folder / "ac_ascii.raw")
+    binary_plot = read_raw(cases_folder / "ac_binary.raw")
     for plot in (ascii_plot, binary_plot):
         assert plot.title.startswith("rc lowpass")
         assert plot.plotname == "AC Analysis"
@@ -73,9 +81,9 @@ def test_ac_case():
     assert_same_plot(ascii_plot, binary_plot)
 
 
-def test_tran_case():
-    ascii_plot = read_raw(CASES / "tran_ascii.raw")
-    binary_plot = read_raw(CASES / "tran_binary.raw")
+def test_tran_case(cases_folder):
+    ascii_plot = read_raw(cases_folder / "tran_ascii.raw")
+    binary_plot = read_raw(cases_folder / "tran_binary.raw")
     assert not binary_plot.is_complex
     assert binary_plot["v(out)"].dtype == np.float64
     time = binary_plot["time"]
@@ -84,18 +92,18 @@ def test_tran_case():
 
 
 @pytest.mark.parametrize("layout", ["ascii", "binary"])
-def test_two_plots(layout):
-    path = CASES / f"two_plots_{layout}.raw"
+def test_two_plots(cases_folder, layout):
+    path = cases_folder / f"two_plots_{layout}.raw"
     ac, tran = read_raw_plots(path)
-    assert_same_plot(ac, read_raw(CASES / "ac_binary.raw"))
-    assert_same_plot(tran, read_raw(CASES / "tran_binary.raw"))
+    assert_same_plot(ac, read_raw(cases_folder / "ac_binary.raw"))
+    assert_same_plot(tran, read_raw(cases_folder / "tran_binary.raw"))
     with pytest.raises(RawFileError, match="read_raw_plots"):
         read_raw(path)
 
 
-def test_unknown_name():
+def test_unknown_name(cases_folder):
     with pytest.raises(KeyError, match="v\\(in\\)"):
-        read_raw(CASES / "ac_ascii.raw")["v(nowhere)"]
+        read_raw(cases_folder / "ac_ascii.raw")["v(nowhere)"]
 
 
 # Broken files
@@ -107,10 +115,10 @@ def test_unknown_name():
     ("no_points.raw", "no No. Points: field"),
     ("unknown_flag.raw", "unknown flag 'log'"),
 ])
-def test_broken_case_raises(name, fault):
+def test_broken_case_raises(cases_folder, name, fault):
     with pytest.raises(RawFileError) as caught:
-        read_raw_plots(CASES / name)
-    assert str(CASES / name) in str(caught.value)
+        read_raw_plots(cases_folder / name)
+    assert str(cases_folder / name) in str(caught.value)
     assert fault in str(caught.value)
 
 

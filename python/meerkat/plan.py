@@ -26,7 +26,8 @@ TARGETS = [
     Target("xbias.xma0", "pmos", "VABP stack, output replica", 10, 7.6e-6, 0.15),
     Target("xbias.xma3", "pmos", "VABP stack, control replica", 7, 11e-6, 0.1),
     Target("xbias.xmb0", "nmos", "VABN stack, output replica", 10, 5e-6, 0.2),
-    Target("xbias.xmb3", "nmos", "VABN stack, control replica", 10, 7e-6, 0.1),
+    Target("xbias.xmb3", "nmos", "VABN stack, narrow control replica", 5, 0.25e-6, 3),
+    Target("xbias.xmb5", "nmos", "VABN stack, fast control replica", 9, 7e-6, 0),
     # input
     Target("xin.xm0", "pmos", "tail", 7, 40e-6, 0.1),
     Target("xin.xm1", "pmos", "p pair, IC about 1", 17, 20e-6, 0.1),
@@ -48,7 +49,8 @@ TARGETS = [
     Target("xsum.xm9", "nmos", "bottom mirror", 12, 40e-6, 0.1),
     # output
     Target("xout.xm0", "pmos", "class-AB control", 7, 11e-6, 0.1),
-    Target("xout.xm1", "nmos", "class-AB control", 9, 11e-6, 0.1),
+    Target("xout.xm1", "nmos", "class-AB control, narrow", 5, 0.25e-6, 3),
+    Target("xout.xm12", "nmos", "class-AB control, fast mode", 9, 7e-6, 0),
     Target("xout.xm2", "pmos", "output, active quarter", 12, 75e-6, 0.2),
     Target("xout.xm4", "pmos", "output, parked in slow mode", 12, 225e-6, 0),
     Target("xout.xm3", "nmos", "output, active quarter", 11, 75e-6, 0.2),

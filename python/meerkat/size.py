@@ -50,7 +50,7 @@ BRANCHES = (
     ("bottom cascode", ("xsum.xm6",)),
     ("bottom cascode", ("xsum.xm7",)),
     ("class-AB control pMOS", ("xout.xm0",)),
-    ("class-AB control nMOS", ("xout.xm1",)),
+    ("class-AB control nMOS", ("xout.xm1", "xout.xm12")),
     ("output pMOS", ("xout.xm2", "xout.xm4")),
     ("output nMOS", ("xout.xm3", "xout.xm7")),
 )

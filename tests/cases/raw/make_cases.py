@@ -1,4 +1,4 @@
-"""Writes the raw-file cases in this folder (run: python tests/cases/raw/make_cases.py)."""
+"""Writes the raw-file test cases; the tests call it, and by hand: python make_cases.py FOLDER."""
 
 import sys
 from pathlib import Path

@@ -54,26 +54,26 @@ samples at tt.
 | Row | Limit | Worst figure (schematic) | Status |
 |---|---|---|---|
 | Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.018 mV | met |
-| Follower error at the sample instant (function) | at most 2 mV | 0.051 mV at ff_hot | met |
-| Open-loop DC gain, fast mode | at least 80 dB | 107.4 dB at ff_hot | met |
-| Open-loop DC gain, slow mode | at least 80 dB | 92.8 dB at ss_hot; not measurable at ff_hot | pending |
+| Follower error at the sample instant (function) | at most 2 mV | 0.040 mV at ff_hot | met |
+| Open-loop DC gain, fast mode | at least 80 dB | 107.5 dB at ff_hot | met |
+| Open-loop DC gain, slow mode | at least 80 dB | 89.0 dB at ss_hot | met |
 | Unity-gain frequency, fast mode | at least 5 MHz | 7.9 MHz at ss_hot | met |
 | Phase margin, fast mode | at least 55 deg | 69.9 deg at ff_hot | met |
-| Phase margin, slow mode | at least 55 deg | 86.4 deg at ss_cold; not measurable at ff_hot | pending |
+| Phase margin, slow mode | at least 55 deg | 86.3 deg at ss_cold | met |
 | Wake-up to within 1 mV, fast mode | at most 2 us | 1.13 us at ss_hot | met |
 | Output swing from each rail, both modes | at most 150 mV | 13.6 mV (low, slow mode, ss_hot) | met |
-| Input offset, fast mode, 3 sigma | within 6 mV | 3.4 mV | met |
-| Input offset, slow mode, 3 sigma | within 6 mV | 4.3 mV | met |
+| Input offset, fast mode, 3 sigma | within 6 mV | 3.5 mV | met |
+| Input offset, slow mode, 3 sigma | within 6 mV | 4.4 mV | met |
 | Quiescent current, fast mode, tt | at most 700 uA | 499 uA | met |
-| Quiescent current, slow mode, tt | at most 60 uA | 47.4 uA | met |
+| Quiescent current, slow mode, tt | at most 60 uA | 45.2 uA | met |
 | Power-down current, ff_hot (stretch) | at most 50 nA | 23.5 nA | met |
 | Input gm deviation, fast mode (stretch) | at most 10 % | 14.7 % at ff_hot | missed |
 | Input gm deviation, slow mode (stretch) | at most 10 % | 18.1 % at ff_hot | missed |
 | Model against transistors, settling time | at most 15 % | no model yet | pending |
 
-At ff_hot in slow mode the open-loop gain changes sign below about 1 kHz, so no DC gain or phase margin is
-defined there. The closed follower is stable and accurate at that corner. The cause and the next step are
-in [doc/design_notes.rst](doc/design_notes.rst).
+Gain, crossing and margin are the worst over the follower at 0.3 V, VDD/2 and VDD - 0.3 V, except the
+gains, which are taken at mid-supply. The open items, with their reasons, are in `signoff/pending`, and
+the failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Getting started
 
