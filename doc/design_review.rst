@@ -40,8 +40,10 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - high as a budget
      - VBPS and VBNS carry 16 uA in fast mode. The nodes still settle in 0.7 to 1.15 us, not
        the 150 ns of the budget, because the scaled root and the tail gate share one node fed by
-       the 1 uA root feed. Wake-up is met with margin (1.13 us at ss_hot against 2 us), so no
-       further fix is made in this cut.
+       the 1 uA root feed, and the VCP and VCN legs charge about 1.2 pF of cascode gate from
+       2 uA. A 3 uA root feed was tried: VBPT, VBNS and VBPS then settled in about 0.4 us, but
+       VCP and VCN still took 0.8 to 1.2 us and wake-up did not improve, so the 1 uA feed was
+       kept. Wake-up is met with margin (1.13 us at ss_hot against 2 us).
      - row wake_fast and the settle_*_ns figures of bench wakeup
    * - R4
      - Slow-mode current miscounted; DIBL between the replica stacks and the output devices.
@@ -91,7 +93,7 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - medium
      - Top sources at IC about 3 with 2 um length, cascodes near IC 1, 0.3 V level shift. At
        ff_hot with the follower at 0.3 V the top source keeps 0.11 V and the output-side cascode
-       0.105 V in fast mode, just above the 0.1 V goal, and the function row holds at that corner.
+       0.104 V in fast mode, just above the 0.1 V goal, and the function row holds at that corner.
      - row function at ff_hot, stack margins of ``make size``
    * - R11
      - Class-AB stacks lose headroom to body effect.
