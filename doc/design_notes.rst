@@ -13,7 +13,7 @@ The first cut ran the output devices at 350 uA in fast mode and 25 uA in slow mo
 of widths alone, which leaves out the unequal split of the floating branch between the two
 control devices. The replicas were resized from the simulated split. They are now 8 um plus
 3.6 um (fast mode only) for the pMOS stack and 3.4 um plus 1.5 um for the nMOS stack, and the
-report shows 285 uA and 14 uA at typical.
+report shows 285 uA and 13 uA at typical.
 
 Slow-mode supply current at the top of the input range
 ------------------------------------------------------
@@ -22,7 +22,7 @@ With the follower at VDD - 0.3 V the slow mode drew 70 uA at typical against the
 and its DIBL at a VDS near VDD raised its current above the replica's, so the class-AB loop
 settled at twice the quiescent current. The In/2 adders also took their diode current at the
 full In. The output nMOS is now 1 um long and the adder diode runs at In/4 with a 1:2 mirror.
-The worst slow-mode current is 47.4 uA (row iq_slow).
+The worst slow-mode current is 45.2 uA (row iq_slow).
 
 Summing-stage cascodes in triode in slow mode
 ---------------------------------------------
@@ -57,7 +57,7 @@ current of the class-AB control nMOS. That device holds GP - GN, about 2.6 V, an
 current leaves GP and grows when GN falls.
 
 Lengthening the control devices at the same density (2 and 4 um) changed nothing, because the
-substrate current goes with gm/ID, not with length. In slow mode the control nMOS is now a
+feedback scales with the device's gm/ID, which length at a fixed density hardly moves. In slow mode the control nMOS is now a
 narrow, long device (0.5 um by 4 um) at low gm/ID, and the usual 4 um by 1 um device joins it in
 fast mode, where the VABN stack would otherwise run out of headroom at ss_cold. In slow mode the
 wide device's gate is switched to its source. Its replica in the VABN stack is split the same
