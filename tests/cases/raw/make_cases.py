@@ -103,4 +103,6 @@ def write_cases(folder):
 
 
 if __name__ == "__main__":
-    write_cases(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent)
+    if len(sys.argv) != 2:
+        sys.exit("usage: python make_cases.py FOLDER")
+    write_cases(sys.argv[1])
