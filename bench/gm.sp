@@ -24,7 +24,7 @@ ren en_drive en 1k
 rmode mode_drive mode 1k
 
 * loop broken at the inverting input, shifted so that the output stays at mid-supply
-lbreak out shifted 1g
+rbreak out shifted 1meg
 vshift fb shifted {cm - vdd/2}
 cbreak inject fb 1
 vinject inject 0 dc 0 ac 1
@@ -32,9 +32,12 @@ rinn fb inn 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-* A 1 TOhm shunt on every node lets the operating point converge at every common mode.
-* Without it ngspice can fall back to a transient op that settles in a dead state.
+* A 1 TOhm shunt on every node and a start at the right levels help the operating point
+* converge at every common mode. The loop is broken by 1 MOhm and 1 F rather than by an
+* inductor, because an inductor holds the loop open in ngspice's transient fallback, and
+* the AC run then reads a dead loop.
 .options reltol=1e-4 method=gear rshunt=1e12
+.nodeset v(out)={vdd/2} v(inn)={cm}
 
 .control
 set num_threads=1
@@ -49,7 +52,6 @@ foreach mode fast slow
     alterparam speed = $mode
     alterparam step = $&index
     reset
-    op
     ac dec 20 1 1g
     let loop_gain = -v(out)/v(fb)
     write gm_{$mode}_{$&index}.raw loop_gain

@@ -24,16 +24,19 @@ ren en_drive en 1k
 rmode mode_drive mode 1k
 
 * loop broken at the inverting input
-lbreak out fb 1g
+rbreak out fb 1meg
 cbreak inject fb 1
 vinject inject 0 dc 0 ac 1
 rinn fb inn 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-* A 1 TOhm shunt on every node lets the operating point converge at every common mode.
-* Without it ngspice can fall back to a transient op that settles in a dead state.
+* A 1 TOhm shunt on every node and a start at the common mode help the operating point
+* converge at every common mode. The loop is broken by 1 MOhm and 1 F rather than by an
+* inductor, because an inductor holds the loop open in ngspice's transient fallback, and
+* the AC run then reads a dead loop.
 .options reltol=1e-4 method=gear rshunt=1e12
+.nodeset v(out)={cm} v(fb)={cm} v(inn)={cm}
 
 .control
 set num_threads=1
@@ -44,8 +47,7 @@ foreach mode fast slow
     alterparam speed = $mode
     alterparam cm = $place
     reset
-    op
-    ac dec 20 1 1g
+    ac dec 100 1 1g
     let loop_gain = -v(out)/v(fb)
     write loop_{$mode}_{$place}.raw loop_gain
   end

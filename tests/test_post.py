@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from meerkat.post import GM_STEPS, main
 
@@ -9,9 +10,10 @@ TWO_PI = 2 * math.pi
 FREQUENCY = np.logspace(0, 9, 181)
 
 
-def two_pole(a0, first_hz, second_hz):
+def two_pole(a0, first_hz, second_hz, third_hz=None):
     s = 1j * FREQUENCY
-    return a0 / ((1 + s / first_hz) * (1 + s / second_hz))
+    gain = a0 / ((1 + s / first_hz) * (1 + s / second_hz))
+    return gain if third_hz is None else gain / (1 + s / third_hz)
 
 
 def write_raw(path, gain, frequency=FREQUENCY):
@@ -37,14 +39,14 @@ def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
 
 
-# (DC gain, first pole, second pole) for each mode and common mode
+# (DC gain, first, second and third pole) for each mode and common mode
 LOOPS = {
-    ("fast", "low"): (1e4, 600.0, 30e6),
-    ("fast", "mid"): (3e4, 300.0, 20e6),
-    ("fast", "high"): (1e4, 800.0, 25e6),
-    ("slow", "low"): (2e4, 30.0, 2e6),
-    ("slow", "mid"): (5e4, 15.0, 1.5e6),
-    ("slow", "high"): (2e4, 40.0, 3e6),
+    ("fast", "low"): (1e4, 600.0, 30e6, 200e6),
+    ("fast", "mid"): (3e4, 300.0, 20e6, 300e6),
+    ("fast", "high"): (1e4, 800.0, 25e6, 150e6),
+    ("slow", "low"): (2e4, 30.0, 2e6, 40e6),
+    ("slow", "mid"): (5e4, 15.0, 1.5e6, 20e6),
+    ("slow", "high"): (2e4, 40.0, 3e6, 30e6),
 }
 
 
@@ -55,26 +57,32 @@ def loop_folder(tmp_path):
     return tmp_path
 
 
-def crossing(a0, first_hz, second_hz):
-    # |T|^2 = 1 is a quadratic in f^2
-    a = 1 / (first_hz * second_hz) ** 2
-    b = 1 / first_hz**2 + 1 / second_hz**2
-    f = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - a0**2))) / (2 * a))
-    return f, 180 - math.degrees(math.atan(f / first_hz) + math.atan(f / second_hz))
+def crossing(a0, *poles):
+    """Exact unity-gain frequency and phase margin, and gain margin in dB."""
+    magnitude = lambda f: math.log(a0) - sum(0.5 * math.log(1 + (f / pole) ** 2) for pole in poles)
+    lag = lambda f: sum(math.atan(f / pole) for pole in poles)
+    unity = brentq(magnitude, 1.0, 1e10)
+    f180 = brentq(lambda f: lag(f) - math.pi, 1.0, 1e10)
+    return unity, 180 - math.degrees(lag(unity)), -20 * magnitude(f180) / math.log(10)
 
 
 def test_loop_figures(loop_folder, capsys):
     assert main(["loop", str(loop_folder)]) == 0
     printed = figures(capsys.readouterr().out)
-    assert list(printed) == ["gain_fast_db", "gain_slow_db", "ugf_fast_mhz", "pm_fast_deg", "pm_slow_deg"]
+    assert list(printed) == [
+        "gain_fast_db", "gain_slow_db", "ugf_fast_mhz", "pm_fast_deg", "pm_slow_deg",
+        "gain_margin_fast_db", "gain_margin_slow_db",
+    ]
     # the gain is read at the lowest swept frequency, 1 Hz
     assert printed["gain_fast_db"] == pytest.approx(20 * math.log10(abs(two_pole(*LOOPS["fast", "mid"])[0])), abs=0.01)
     assert printed["gain_slow_db"] == pytest.approx(20 * math.log10(abs(two_pole(*LOOPS["slow", "mid"])[0])), abs=0.01)
     fast = {place: crossing(*LOOPS["fast", place]) for place in ("low", "mid", "high")}
     slow = {place: crossing(*LOOPS["slow", place]) for place in ("low", "mid", "high")}
-    assert printed["ugf_fast_mhz"] == pytest.approx(min(f for f, _ in fast.values()) / 1e6, rel=0.02)
-    assert printed["pm_fast_deg"] == pytest.approx(min(m for _, m in fast.values()), abs=0.5)
-    assert printed["pm_slow_deg"] == pytest.approx(min(m for _, m in slow.values()), abs=0.5)
+    assert printed["ugf_fast_mhz"] == pytest.approx(min(f for f, _, _ in fast.values()) / 1e6, rel=0.02)
+    assert printed["pm_fast_deg"] == pytest.approx(min(m for _, m, _ in fast.values()), abs=0.5)
+    assert printed["pm_slow_deg"] == pytest.approx(min(m for _, m, _ in slow.values()), abs=0.5)
+    assert printed["gain_margin_fast_db"] == pytest.approx(min(g for _, _, g in fast.values()), abs=0.2)
+    assert printed["gain_margin_slow_db"] == pytest.approx(min(g for _, _, g in slow.values()), abs=0.2)
 
 
 def test_folder_from_environment(loop_folder, capsys, monkeypatch):
@@ -106,9 +114,10 @@ def test_loop_that_never_crosses(loop_folder, capsys):
     out, err = capsys.readouterr()
     printed = dict(line.split(" = ") for line in out.splitlines())
     assert "ugf_fast_mhz" not in printed and "pm_fast_deg" not in printed
-    assert set(printed) == {"gain_fast_db", "gain_slow_db", "pm_slow_deg"}
+    assert set(printed) == {"gain_fast_db", "gain_slow_db", "pm_slow_deg", "gain_margin_slow_db"}
     assert "ugf_fast_mhz not measured" in err and "pm_fast_deg not measured" in err
     assert "loop_fast_low.raw" in err and "does not fall through 1" in err
+    assert "does not pass through 1" in err and "does not reach -180" in err
 
 
 def test_loop_with_positive_feedback_at_dc(loop_folder, capsys):
@@ -116,7 +125,7 @@ def test_loop_with_positive_feedback_at_dc(loop_folder, capsys):
     assert main(["loop", str(loop_folder)]) == 0
     out, err = capsys.readouterr()
     printed = dict(line.split(" = ") for line in out.splitlines())
-    assert set(printed) == {"gain_fast_db", "ugf_fast_mhz", "pm_fast_deg"}
+    assert set(printed) == {"gain_fast_db", "ugf_fast_mhz", "pm_fast_deg", "gain_margin_fast_db"}
     assert "gain_slow_db not measured" in err and "pm_slow_deg not measured" in err
     assert "T must be positive at DC" in err
 

@@ -23,12 +23,49 @@ def unity_gain_frequency(freq, gain):
 
 
 def phase_margin(freq, gain):
-    """180 + phase of T at |T| = 1 (deg), unwrapped from 0 at DC where T > 0 is negative feedback."""
+    """Worst phase margin over every 0 dB crossing of T, falling or rising (deg)."""
+    return min(margin for _, margin in crossing_margins(freq, gain))
+
+
+def crossing_margins(freq, gain):
+    """Frequency and phase margin of each 0 dB crossing, in sweep order.
+
+    The margin is 180 + phase of T at |T| = 1, wrapped into (-180, 180], with the phase
+    unwrapped from 0 at DC where T > 0 is negative feedback.
+    """
     freq, gain = _sweep(freq, gain)
     phase = _unwrapped_phase(freq, gain)
-    index, fraction = _crossing(freq, gain)
-    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(180 + crossing_phase)
+    crossings = []
+    for index, fraction in _crossings(np.abs(gain), 1.0, log=True):
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((_log_interp(freq, index, fraction), _wrap(180 + crossing_phase)))
+    if not crossings:
+        raise MeasurementError(_no_crossing(freq, gain))
+    return crossings
+
+
+def gain_margin_db(freq, gain):
+    """Worst gain margin, -20 log |T| where the phase of T passes -180 deg (mod 360), in dB.
+
+    A sweep whose phase never reaches -180 deg has no gain margin to read, and fails.
+    """
+    freq, gain = _sweep(freq, gain)
+    phase = _unwrapped_phase(freq, gain)
+    with np.errstate(divide="ignore"):
+        log_magnitude = np.log(np.abs(gain))
+    margins = []
+    # phase + 180 passes a multiple of 360 wherever T lies on the negative real axis
+    turns = np.floor((phase + 180) / 360)
+    for index in np.flatnonzero(turns[:-1] != turns[1:]):
+        edge = 360 * max(turns[index], turns[index + 1]) - 180
+        fraction = (edge - phase[index]) / (phase[index + 1] - phase[index])
+        magnitude = log_magnitude[index] + fraction * (log_magnitude[index + 1] - log_magnitude[index])
+        margins.append(float(-20 * magnitude / np.log(10)))
+    if not margins:
+        raise MeasurementError(
+            f"the phase of T does not reach -180 deg between {freq[0]:g} and {freq[-1]:g} Hz"
+        )
+    return min(margins)
 
 
 def gain_at(freq, gain, f0):
@@ -78,20 +115,36 @@ def _sweep(freq, gain):
 
 
 def _crossing(freq, gain):
-    magnitude = np.abs(gain)
-    above = magnitude >= 1
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
-    if falls.size == 0:
-        raise MeasurementError(
-            f"|T| does not fall through 1 between {freq[0]:g} and {freq[-1]:g} Hz "
-            f"(|T| runs from {magnitude[0]:.3g} to {magnitude[-1]:.3g})"
-        )
+    falls = [(index, fraction) for index, fraction in _crossings(np.abs(gain), 1.0, log=True)
+             if abs(gain[index]) >= 1]
+    if not falls:
+        raise MeasurementError(_no_crossing(freq, gain, "fall"))
+    return falls[0]
 
-    index = int(falls[0])
+
+def _crossings(values, level, log=False):
+    """Index and fraction of every place where values pass level, either way."""
     with np.errstate(divide="ignore"):
-        low, high = np.log(magnitude[index:index + 2])
-    fraction = low / (low - high)
-    return index, float(fraction)
+        values = np.log(values) if log else np.asarray(values, dtype=float)
+        level = np.log(level) if log else level
+    above = values >= level
+    found = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        low, high = values[index], values[index + 1]
+        found.append((int(index), float((level - low) / (high - low))))
+    return found
+
+
+def _no_crossing(freq, gain, how="pass"):
+    magnitude = np.abs(gain)
+    return (
+        f"|T| does not {how} through 1 between {freq[0]:g} and {freq[-1]:g} Hz "
+        f"(|T| runs from {magnitude[0]:.3g} to {magnitude[-1]:.3g})"
+    )
+
+
+def _wrap(degrees):
+    return float(180 - (180 - degrees) % 360)
 
 
 def _log_interp(freq, index, fraction):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError, RawFileError
-from .loop import dc_gain_db, gain_at, phase_margin, unity_gain_frequency
+from .loop import dc_gain_db, gain_at, gain_margin_db, phase_margin, unity_gain_frequency
 from .picks import worst_max, worst_min
 from .raw import read_raw
 
@@ -51,7 +51,7 @@ def loop_figures(folder):
         for place in COMMON_MODES:
             path = folder / f"loop_{mode}_{place}.raw"
             freq, gain = loop_gain(path)
-            for function in (dc_gain_db, unity_gain_frequency, phase_margin):
+            for function in (dc_gain_db, unity_gain_frequency, phase_margin, gain_margin_db):
                 try:
                     results[mode, place, function] = function(freq, gain)
                 except MeasurementError as error:
@@ -70,6 +70,8 @@ def loop_figures(folder):
         "ugf_fast_mhz": figure("fast", unity_gain_frequency, COMMON_MODES, 1e-6),
         "pm_fast_deg": figure("fast", phase_margin, COMMON_MODES),
         "pm_slow_deg": figure("slow", phase_margin, COMMON_MODES),
+        "gain_margin_fast_db": figure("fast", gain_margin_db, COMMON_MODES),
+        "gain_margin_slow_db": figure("slow", gain_margin_db, COMMON_MODES),
     }
 
 
