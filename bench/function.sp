@@ -1,4 +1,12 @@
-meerkat_opamp follower through duty-cycled conversions
+meerkat_opamp follower through duty-cycled conversions, both modes, three input levels
+
+* Each conversion powers the macro up from EN, holds the input for ton, and samples at the
+* end of ton. The error is the largest |OUT - input| over the last microsecond before each
+* sample instant, so ringing fails as surely as a wrong level.
+.param ton_slow=12u ton_fast=4u toff=2u edge=10n
+.param s1=2u s2={s1+ton_slow+toff} s3={s2+ton_slow+toff}
+.param f1={s3+ton_slow+toff} f2={f1+ton_fast+toff} f3={f2+ton_fast+toff}
+.param low=0.3 mid={vdd/2} high={vdd-0.3}
 
 * supply and load
 vsup vdd 0 {vdd}
@@ -11,11 +19,17 @@ iref nref 0 5u
 xmref nref nref vdd vdd sg13_hv_pmos w=8u l=2u
 xmbias ibias nref vdd vdd sg13_hv_pmos w=8u l=2u
 
-* one slow conversion, then three fast ones at 0.3 V, mid-supply and vdd - 0.3 V
-vin in 0 pwl(0 {vdd/2} 57u {vdd/2} 57.01u 0.3 72u 0.3 72.01u {vdd/2} 87u {vdd/2} 87.01u {vdd-0.3})
-ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd} 55u {vdd} 55.01u 0 60u 0 60.01u {vdd} 70u {vdd} 70.01u 0
-+ 75u 0 75.01u {vdd} 85u {vdd} 85.01u 0 90u 0 90.01u {vdd} 100u {vdd} 100.01u 0)
-vmode mode_drive 0 pwl(0 0 57u 0 57.01u {vdd})
+* slow conversions at low, mid and high, a MODE change in power-down, then fast ones
+vin in 0 pwl(0 {low} {s2-toff/2} {low} {s2-toff/2+edge} {mid} {s3-toff/2} {mid} {s3-toff/2+edge} {high}
++ {f1-toff/2} {high} {f1-toff/2+edge} {low} {f2-toff/2} {low} {f2-toff/2+edge} {mid}
++ {f3-toff/2} {mid} {f3-toff/2+edge} {high})
+ven en_drive 0 pwl(0 0 {s1} 0 {s1+edge} {vdd} {s1+ton_slow} {vdd} {s1+ton_slow+edge} 0
++ {s2} 0 {s2+edge} {vdd} {s2+ton_slow} {vdd} {s2+ton_slow+edge} 0
++ {s3} 0 {s3+edge} {vdd} {s3+ton_slow} {vdd} {s3+ton_slow+edge} 0
++ {f1} 0 {f1+edge} {vdd} {f1+ton_fast} {vdd} {f1+ton_fast+edge} 0
++ {f2} 0 {f2+edge} {vdd} {f2+ton_fast} {vdd} {f2+ton_fast+edge} 0
++ {f3} 0 {f3+edge} {vdd} {f3+ton_fast} {vdd} {f3+ton_fast+edge} 0)
+vmode mode_drive 0 pwl(0 0 {f1-toff/2} 0 {f1-toff/2+edge} {vdd})
 rinp in inp 1k
 rinn out inn 1k
 ren en_drive en 1k
@@ -23,20 +37,27 @@ rmode mode_drive mode 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node gives the power-down nets, which only off devices touch, a DC
+* path, so the operating point converges instead of falling back to a transient one.
+.options reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set num_threads=1
 save out in
-tran 10n 102u 0 20n
+* A 1 ns largest step resolves ringing up to about 60 MHz; a coarser one lets the gear
+* method damp the 15 MHz ringing of an unstable slow-mode output stage away.
+tran 1n 60.05u 0 1n
 
-* error at each sample instant
+* largest error over the last microsecond before each sample instant
 let error = abs(v(out) - v(in))
-meas tran slow_mid find error at=45u
-meas tran fast_low find error at=68u
-meas tran fast_mid find error at=83u
-meas tran fast_high find error at=98u
-compose errors values slow_mid fast_low fast_mid fast_high
+* sample instants s1, s2, s3 + ton_slow and f1, f2, f3 + ton_fast from the parameters above
+meas tran slow_low max error from=13u to=14u
+meas tran slow_mid max error from=27u to=28u
+meas tran slow_high max error from=41u to=42u
+meas tran fast_low max error from=47u to=48u
+meas tran fast_mid max error from=53u to=54u
+meas tran fast_high max error from=59u to=60u
+compose errors values slow_low slow_mid slow_high fast_low fast_mid fast_high
 let error_mv = 1e3*vecmax(errors)
 print error_mv
 .endc

@@ -26,7 +26,9 @@ rmode mode_drive mode 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node gives the power-down nets, which only off devices touch, a DC
+* path, so the operating point converges instead of falling back to a transient one.
+.options reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set num_threads=1

@@ -22,11 +22,13 @@ rmode mode_drive mode 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-.options reltol=1e-4 method=gear
+* A 1 TOhm shunt on every node gives the power-down nets, which only off devices touch, a DC
+* path, so the operating point converges instead of falling back to a transient one.
+.options reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set num_threads=1
-save out en vdd xdut.vbpt xdut.vsw xdut.vbps xdut.vbns xdut.vbpa xdut.vcp xdut.vcn xdut.vabp xdut.vabn
+save out in en vdd vsup#branch xdut.vbpt xdut.vsw xdut.vbps xdut.vbns xdut.vbpa xdut.vcp xdut.vcn xdut.vabp xdut.vabn
 tran 1n 12u 0 5n
 
 * time from EN at half supply
@@ -36,9 +38,19 @@ let since_us = (time - enable)*1e6
 let since_ns = 1e3*since_us
 let last = length(time) - 1
 
-* output within 1 mV of its final value
-let error = abs(v(out) - v(out)[last])
-meas tran wake_fast_us find since_us when error=1m cross=last from=$&enable
+* Output against its input: the last time after EN that |OUT - input| is outside 1 mV.
+* An output that never enters the window gives the run length, so a dead or railed
+* output fails the row rather than voiding the run.
+let error = abs(v(out) - v(in))
+let outside = since_us * (error >= 1m) * (since_us >= 0)
+let wake_fast_us = vecmax(outside)
+print wake_fast_us
+
+* largest output excursion and peak supply current after EN
+let after = since_us >= 0
+let excursion_mv = 1e3*vecmax(error*after)
+let peak_supply_ua = 1e6*vecmax(-i(vsup)*after)
+print excursion_mv peak_supply_ua
 
 * bias nets within 5 mV of their final values
 * A net that never leaves its band after EN has no crossing, and its measure fails.
