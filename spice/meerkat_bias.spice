@@ -19,6 +19,8 @@ XMR1 VBPT NR VSS VSS sg13_hv_nmos w=2u l=2u
 XMR2 VSW NR VSS VSS sg13_hv_nmos w=2u l=2u
 * 2 uA through the VCP level shift
 XMR3 VCP NR VSS VSS sg13_hv_nmos w=4u l=2u
+* 1 uA into the VCN feed diode
+XMR4 VCNREF NR VSS VSS sg13_hv_nmos w=2u l=2u
 
 * scaled root, also the tail gate: 1 uA into 2 um (fast) or 20 um (slow)
 XMP0 VBPT VBPT VDD VDD sg13_hv_pmos w=2u l=2u
@@ -46,8 +48,10 @@ XMC0 VCP VCP RCP VDD sg13_hv_pmos w=12u l=1u ng=2
 XMC1 CPSLOW VCP RCP VDD sg13_hv_pmos w=108u l=1u ng=12
 XMC2 CPSLOW MODE VCP VDD sg13_hv_pmos w=2u l=0.45u
 
-* VCN: the same from below, fed 2 uA from the switch-reference diode
-XMD0 VCN SWREF VDD VDD sg13_hv_pmos w=32u l=2u ng=4
+* VCN: the same from below, fed 2 uA from a small diode of its own. Fed from the switch
+* reference, it waited for the 1 uA that charges the switch gate and came up last after EN.
+XMD4 VCNREF VCNREF VDD VDD sg13_hv_pmos w=2u l=1u
+XMD0 VCN VCNREF VDD VDD sg13_hv_pmos w=4u l=1u
 XMD1 VCN VCN RCN VSS sg13_hv_nmos w=4.8u l=1u
 XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=43.2u l=1u ng=4
 XMD3 CNSLOW MODEB VCN VSS sg13_hv_nmos w=2u l=0.45u
@@ -72,7 +76,9 @@ XMB3 VABN VABN ABN1 VSS sg13_hv_nmos w=0.5u l=4u
 XMB5 VABN ABNCTRL ABN1 VSS sg13_hv_nmos w=4u l=1u
 XMB6 ABNCTRL MODE VABN VSS sg13_hv_nmos w=1u l=0.45u
 XMB7 ABNCTRL MODEB ABN1 VSS sg13_hv_nmos w=1u l=0.45u
-XMB4 VABN VBPS VDD VDD sg13_hv_pmos w=50u l=2u ng=4
+* Fed from the scaled root rather than from VBPS, so that VABN rises ahead of VABP after EN
+* and the class-AB control can't turn both output devices on.
+XMB4 VABN VBPT VDD VDD sg13_hv_pmos w=12.5u l=2u ng=2
 
 * power-down clamps
 XMK0 NR ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -83,6 +89,7 @@ XMK4 VSW EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK5 VBPA EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK6 VCP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK7 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMK10 VCNREF EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK8 VABP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK9 VABN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
@@ -101,4 +108,5 @@ XW10 ABPFAST VSS cparasitic c=5f
 XW11 ABN1 VSS cparasitic c=5f
 XW12 ABNFAST VSS cparasitic c=5f
 XW13 ABNCTRL VSS cparasitic c=5f
+XW14 VCNREF VSS cparasitic c=5f
 .ends meerkat_bias

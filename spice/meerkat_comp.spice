@@ -1,15 +1,17 @@
-* meerkat_comp: cascode Miller capacitors, doubled in slow mode
-.subckt meerkat_comp OUT CCP CCN MODE MODEB EN ENB VDD VSS
+* meerkat_comp: cascode Miller capacitors, with plain Miller capacitors added in slow mode
+.subckt meerkat_comp OUT CCP CCN GP GN MODE MODEB EN ENB VDD VSS
 
 * 2.8 pF to each cascode source; bottom plates on OUT, the stiffest node
 XC0 CCP OUT cap_cmim w=43.2u l=43.2u
 XC1 CCN OUT cap_cmim w=43.2u l=43.2u
 
-* slow-mode pair, switched in at the cascode side
+* Slow-mode pair, switched in at the output gates. Returned at the cascode sources as well,
+* it closed an inner loop through the cascodes' small slow-mode gm that rang at 15 to 25 MHz
+* whenever the output stage carried the load current near a rail.
 XC2 CPSLOW OUT cap_cmim w=43.2u l=43.2u
 XC3 CNSLOW OUT cap_cmim w=43.2u l=43.2u
-XM0 CPSLOW MODE CCP VDD sg13_hv_pmos w=4u l=0.45u
-XM1 CNSLOW MODEB CCN VSS sg13_hv_nmos w=2u l=0.45u
+XM0 CPSLOW MODE GP VDD sg13_hv_pmos w=4u l=0.45u
+XM1 CNSLOW MODEB GN VSS sg13_hv_nmos w=2u l=0.45u
 
 * fast mode: free plates tied to OUT, so they hold no charge and stay inside the rails
 XM2 CPSLOW MODE OUT VSS sg13_hv_nmos w=1u l=0.45u

@@ -1,8 +1,9 @@
 * meerkat_input: complementary pairs with constant-gm current switching
 .subckt meerkat_input INP INN VBPT VSW VBPA NP NM PP PM VDD VSS
 
-* tail, 40 uA fast and 4 uA slow, same density as the scaled root
-XM0 PT VBPT VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+* Tail, 32 uA fast and 3.2 uA slow, same density as the scaled root. The fast-mode gain
+* margin goes as the cascodes' gm over the input gm, so the tail was cut from 40 uA.
+XM0 PT VBPT VDD VDD sg13_hv_pmos w=64u l=2u ng=8
 
 * p pair near IC 1 (gm/ID 17), wells at the tail node
 XM1 PP INP PT PT sg13_hv_pmos w=240u l=1u ng=24

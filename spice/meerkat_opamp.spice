@@ -6,7 +6,7 @@ XIN INP INN VBPT VSW VBPA NP NM PP PM VDD VSS meerkat_input
 XSUM NP NM PP PM VBPS VCP VCN VABP GP GN VDD VSS meerkat_summing
 XOUT GP GN VABP VABN EN ENB MODE MODEB OUT VDD VSS meerkat_output
 * the compensation returns at the output-side folding nodes NP and PP
-XCOMP OUT NP PP MODE MODEB EN ENB VDD VSS meerkat_comp
+XCOMP OUT NP PP GP GN MODE MODEB EN ENB VDD VSS meerkat_comp
 
 * estimated wire loads between blocks
 XW0 VBPT VSS cparasitic c=15f
