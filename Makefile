@@ -17,12 +17,13 @@ venv: .venv/.stamp
 
 include mk/gmid.mk
 include mk/size.mk
+include mk/layout.mk
 
 test: venv
 	$(PYTHON) -m pytest tests -q
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: venv
+signoff: venv layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run -j $$(nproc) $$config || exit 1; \

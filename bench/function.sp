@@ -3,8 +3,8 @@ meerkat_opamp follower through duty-cycled conversions, both modes, three input 
 * Each conversion powers the macro up from EN, holds the input for ton, and samples at the
 * end of ton. The error is the largest |OUT - input| over the last microsecond before each
 * sample instant, so ringing fails as surely as a wrong level.
-.param ton_slow=12u ton_fast=4u toff=2u edge=10n
-.param s1=2u s2={s1+ton_slow+toff} s3={s2+ton_slow+toff}
+.param ton_slow=10u ton_fast=3u toff=1u edge=10n
+.param s1=1u s2={s1+ton_slow+toff} s3={s2+ton_slow+toff}
 .param f1={s3+ton_slow+toff} f2={f1+ton_fast+toff} f3={f2+ton_fast+toff}
 .param low=0.3 mid={vdd/2} high={vdd-0.3}
 
@@ -37,6 +37,15 @@ rmode mode_drive mode 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
+* Step markers: every corner of these pulses is a breakpoint, so the time step is 1 ns or less
+* over each judging window. They drive nothing.
+vstep1 step1 0 pulse(0 1 {s1+ton_slow-1u} 1n 1n 1n 3n 334)
+vstep2 step2 0 pulse(0 1 {s2+ton_slow-1u} 1n 1n 1n 3n 334)
+vstep3 step3 0 pulse(0 1 {s3+ton_slow-1u} 1n 1n 1n 3n 334)
+vstep4 step4 0 pulse(0 1 {f1+ton_fast-1u} 1n 1n 1n 3n 334)
+vstep5 step5 0 pulse(0 1 {f2+ton_fast-1u} 1n 1n 1n 3n 334)
+vstep6 step6 0 pulse(0 1 {f3+ton_fast-1u} 1n 1n 1n 3n 334)
+
 * A 1 TOhm shunt on every node gives the power-down nets, which only off devices touch, a DC
 * path, so the operating point converges instead of falling back to a transient one.
 .options reltol=1e-4 method=gear rshunt=1e12
@@ -44,19 +53,19 @@ xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 .control
 set num_threads=1
 save out in
-* A 1 ns largest step resolves ringing up to about 60 MHz; a coarser one lets the gear
-* method damp the 15 MHz ringing of an unstable slow-mode output stage away.
-tran 1n 60.05u 0 1n
+* The largest step is 4 ns, a fifteenth of the 66 ns period at which an unstable slow-mode
+* output stage rang; a coarser one lets the gear method damp that ringing away.
+tran 1n 45.05u 0 4n
 
 * largest error over the last microsecond before each sample instant
 let error = abs(v(out) - v(in))
 * sample instants s1, s2, s3 + ton_slow and f1, f2, f3 + ton_fast from the parameters above
-meas tran slow_low max error from=13u to=14u
-meas tran slow_mid max error from=27u to=28u
-meas tran slow_high max error from=41u to=42u
-meas tran fast_low max error from=47u to=48u
-meas tran fast_mid max error from=53u to=54u
-meas tran fast_high max error from=59u to=60u
+meas tran slow_low max error from=10u to=11u
+meas tran slow_mid max error from=21u to=22u
+meas tran slow_high max error from=32u to=33u
+meas tran fast_low max error from=36u to=37u
+meas tran fast_mid max error from=40u to=41u
+meas tran fast_high max error from=44u to=45u
 compose errors values slow_low slow_mid slow_high fast_low fast_mid fast_high
 let error_mv = 1e3*vecmax(errors)
 print error_mv

@@ -15,8 +15,8 @@ vibias ibias_feed ibias 0
 
 * fast mode first, then slow mode from its own power-up
 vin in 0 {vdd/2}
-ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u {vdd})
-vmode mode_drive 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
+ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
+vmode mode_drive 0 pwl(0 {vdd} 6u {vdd} 6.01u 0)
 rinp in inp 1k
 rinn out inn 1k
 ren en_drive en 1k
@@ -33,16 +33,16 @@ xdut inp inn out en mode ibias vdd_pin 0 meerkat_opamp
 .control
 set num_threads=1
 save out inp vidd#branch vibias#branch
-tran 10n 60u 0 20n
+tran 10n 19u 0 20n
 
 let offset = 1e3*(v(out) - v(inp))
-meas tran offset_fast_mv avg offset from=9u to=10u
-meas tran offset_slow_mv avg offset from=55u to=60u
+meas tran offset_fast_mv avg offset from=4u to=5u
+meas tran offset_slow_mv avg offset from=17u to=19u
 
 * quiescent current of this sample, since the class-AB current rests on the replicas' matching
 let supply = 1e6*(i(vidd) + i(vibias))
-meas tran sample_iq_fast_ua avg supply from=9u to=10u
-meas tran sample_iq_slow_ua avg supply from=55u to=60u
+meas tran sample_iq_fast_ua avg supply from=4u to=5u
+meas tran sample_iq_slow_ua avg supply from=17u to=19u
 .endc
 
 .end

@@ -18,8 +18,8 @@ vibias ibias_feed ibias 0
 
 * fast, slow, then power-down
 vin in 0 {cm}
-ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u {vdd} 60u {vdd} 60.01u 0)
-vmode mode_drive 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
+ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd} 19u {vdd} 19.01u 0)
+vmode mode_drive 0 pwl(0 {vdd} 6u {vdd} 6.01u 0)
 rinp in inp 1k
 rinn out inn 1k
 ren en_drive en 1k
@@ -41,11 +41,11 @@ let off = vector(3)
 foreach place low mid high
   alterparam cm = $place
   reset
-  tran 10n 80u 0 20n
+  tran 10n 34u 0 20n
   let supply = i(vidd) + i(vibias)
-  meas tran supply_fast avg supply from=9u to=10u
-  meas tran supply_slow avg supply from=55u to=60u
-  meas tran supply_off avg supply from=75u to=80u
+  meas tran supply_fast avg supply from=4u to=5u
+  meas tran supply_slow avg supply from=17u to=19u
+  meas tran supply_off avg supply from=29u to=34u
   let const.fast[index] = supply_fast
   let const.slow[index] = supply_slow
   let const.off[index] = supply_off

@@ -92,21 +92,4 @@ XMK7 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMK10 VCNREF EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK8 VABP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XMK9 VABN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* estimated wire loads
-XW0 NR VSS cparasitic c=5f
-XW1 PSLOW VSS cparasitic c=5f
-XW2 SWREF VSS cparasitic c=5f
-XW3 RCP1 VSS cparasitic c=5f
-XW4 RCP VSS cparasitic c=5f
-XW5 CPSLOW VSS cparasitic c=5f
-XW6 RCN VSS cparasitic c=5f
-XW7 RCN1 VSS cparasitic c=5f
-XW8 CNSLOW VSS cparasitic c=5f
-XW9 ABP1 VSS cparasitic c=5f
-XW10 ABPFAST VSS cparasitic c=5f
-XW11 ABN1 VSS cparasitic c=5f
-XW12 ABNFAST VSS cparasitic c=5f
-XW13 ABNCTRL VSS cparasitic c=5f
-XW14 VCNREF VSS cparasitic c=5f
 .ends meerkat_bias

@@ -22,9 +22,4 @@ XM5 CNSLOW MODEB OUT VDD sg13_hv_pmos w=2u l=0.45u
 * power-down clamps
 XM6 CCP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XM7 CCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* estimated wire loads: 20 fF/pF of bottom plate, 5 fF a net
-XW0 OUT VSS cparasitic c=224f
-XW1 CPSLOW VSS cparasitic c=5f
-XW2 CNSLOW VSS cparasitic c=5f
 .ends meerkat_comp

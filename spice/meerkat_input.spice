@@ -26,9 +26,4 @@ XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
 XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 XM10 NP VBPA VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 XM11 NM VBPA VDD VDD sg13_hv_pmos w=80u l=2u ng=8
-
-* estimated wire loads
-XW0 PT VSS cparasitic c=5f
-XW1 SWD VSS cparasitic c=5f
-XW2 NT VSS cparasitic c=5f
 .ends meerkat_input

@@ -31,9 +31,4 @@ XM9 GNFAST MODEB VSS VSS sg13_hv_nmos w=1u l=0.45u
 * power-down: both output devices off, OUT left to the load
 XM10 GP EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 XM11 GN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* estimated wire loads
-XW0 GPFAST VSS cparasitic c=5f
-XW1 GNFAST VSS cparasitic c=5f
-XW2 VABNF VSS cparasitic c=5f
 .ends meerkat_output

@@ -23,8 +23,4 @@ XM7 GN VCN PP VSS sg13_hv_nmos w=96u l=1u ng=8
 * bottom mirror, input at the left cascode drain
 XM8 PM LN VSS VSS sg13_hv_nmos w=120u l=2u ng=12
 XM9 PP LN VSS VSS sg13_hv_nmos w=120u l=2u ng=12
-
-* estimated wire loads
-XW0 LP VSS cparasitic c=5f
-XW1 LN VSS cparasitic c=5f
 .ends meerkat_summing
