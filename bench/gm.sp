@@ -1,7 +1,7 @@
 meerkat_opamp input gm across the common-mode range, from the loop gain
 
 .param fast=1 slow=0 speed=fast
-.param step=0 steps=40
+.param step=0 steps=20
 .param cm={vdd*step/steps}
 
 * supply and load
@@ -48,11 +48,11 @@ save out fb
 let index = 0
 foreach mode fast slow
   let const.index = 0
-  while index <= 40
+  while index <= 20
     alterparam speed = $mode
     alterparam step = $&index
     reset
-    ac dec 20 1 1g
+    ac dec 10 10 100meg
     let loop_gain = -v(out)/v(fb)
     write gm_{$mode}_{$&index}.raw loop_gain
     let const.index = index + 1

@@ -17,7 +17,7 @@ MODES = ("fast", "slow")
 COMMON_MODES = ("low", "mid", "high")
 
 # gm.sp steps the common mode from 0 to vdd in this many equal steps
-GM_STEPS = 40
+GM_STEPS = 20
 GM_FREQUENCY_HZ = {"fast": 100e3, "slow": 10e3}
 
 # Above the dominant pole and below the crossing the loop gain lags by about 90 deg.
