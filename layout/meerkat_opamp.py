@@ -898,6 +898,16 @@ def draw_output(layout):
         else:
             d.pcell(kind, {"w": "%gu" % width, "l": "%gu" % height}, x1, y1)
 
+    def rail(kind, tap_box, y, via_y, net):
+        """Supply rail in Metal3 across the band, on a tie row joined to it every 4 um."""
+        tap(kind, *tap_box)
+        d.hwire("Metal3", rail_left, rail_right, y, 2.0)
+        d.label("Metal3", 90.0, y, net)
+        x = tap_box[0] + 1.0
+        while x < tap_box[2] - 0.5:
+            d.via(x, via_y, "Metal1", "Metal3")
+            x += 4.0
+
     def head(x, length, edge, side, reach):
         """Poly head on one finger, contacted reach um off the active edge; side -1 is below."""
         d.box("GatPoly", x - length / 2, edge + side * 0.1, x + length / 2, edge + side * (reach + 0.22))
@@ -1062,13 +1072,7 @@ def draw_output(layout):
 
     # VDD rail and the well tie under it
     vdd_tap = (switches[0]["left"], 146.2, out_p["right"], 147.2)
-    tap("ntap1", *vdd_tap)
-    d.hwire("Metal3", rail_left, rail_right, 147.0, 2.0)
-    d.label("Metal3", 90.0, 147.0, "VDD")
-    x = vdd_tap[0] + 1.0
-    while x < vdd_tap[2] - 0.5:
-        d.via(x, 146.7, "Metal1", "Metal3")
-        x += 4.0
+    rail("ntap1", vdd_tap, 147.0, 146.7, "VDD")
     d.box("NWell", vdd_tap[0] - 0.62, top.base - 0.62, vdd_tap[2] + 0.62, vdd_tap[3] + 0.62)
     d.box("ThickGateOx", 87.9, 128.0, 169.3, 147.6)
 
@@ -1089,13 +1093,7 @@ def draw_output(layout):
 
     # VSS rail and the substrate tie under it
     vss_tap = (89.5, 2.5, 169.0, 3.5)
-    tap("ptap1", *vss_tap)
-    d.hwire("Metal3", rail_left, rail_right, 3.0, 2.0)
-    d.label("Metal3", 90.0, 3.0, "VSS")
-    x = vss_tap[0] + 1.0
-    while x < vss_tap[2] - 0.5:
-        d.via(x, 3.0, "Metal1", "Metal3")
-        x += 4.0
+    rail("ptap1", vss_tap, 3.0, 3.0, "VSS")
 
     # class-AB control nMOS with their switches, then the mode switches and clamp on GN
     bottom_devices = (
