@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each note is a failure met while the first whole circuit was built, with its cause and the fix
-now in the circuit or the benches. Figures come from the schematic netlist with estimated wire
-loads, through ``signoff sim``, ``signoff run`` or ``make size`` as each note says, unless the
-note names a scratch deck.
+Each note is a failure met while the circuit was built, with its cause and the fix now in the
+circuit, the benches or the layout. The notes of the first whole circuit come first. Their
+figures are from the schematic netlist with the estimated wire loads of that time, through
+``signoff sim``, ``signoff run`` or ``make size`` as each note says, unless the note names a
+scratch deck. The notes from stability, corners and the drawn core follow under their own heading
+and say for each figure whether it is from the schematic or the extracted core.
 
 Output quiescent current off target
 -----------------------------------
@@ -81,6 +83,7 @@ ff_hot also hid the fast-mode figures at that corner. The post now leaves out on
 can't measure and says why in its log, so signoff reports that row as giving no value and
 judges the rest. A negative DC loop gain now also stops the gain reading, not only the phase
 margin, because a gain with positive feedback at DC is no open-loop gain.
+
 A floating node failed two offset samples
 -----------------------------------------
 The first cut of that split parked the wide replica with a pMOS switch in series with its drain.
@@ -90,12 +93,146 @@ point with "timestep too small" (``signoff run``, offset at tt). The wide device
 at the gate with two nMOS switches, one to VABN and one to the source, so every node has a path
 in every mode and in power-down.
 
+
+Stability, corners and the drawn core
+=====================================
+
+Slow mode rang near either rail
+-------------------------------
+As a follower with the full load, slow mode rang at 15 to 25 MHz with OUT near a rail, and the
+benches did not see it. The loop post took the phase margin at the first 0 dB crossing only, the
+function bench ran slow mode only at mid-supply with a 20 ns step, and the gm bench held OUT at
+mid-supply. With the benches rebuilt, the first circuit failed both rows. The loop bench at
+ss_cold read a slow-mode margin of -102.5 degrees at a second crossing near 25 MHz (``signoff sim``
+of bench loop), and the function bench at tt with a 1 ns step read 156.4 mV at 0.3 V and 77.6 mV at
+VDD - 0.3 V in slow mode, so row function_tt read 156.4 mV.
+
+The cause is the inner loop that the cascode Miller capacitors close: OUT, the capacitor, the
+cascode source, the cascode, the output gate and the output device. Its loop gain above
+gm_c / Cc is gm_c gm_out / (s^2 C_G C_L), two integrators, so it is only damped where the cascode
+gm is large against the capacitance. Slow mode divides the cascode gm by ten and doubles Cc, and
+near a rail the output device carries the load current at a high gm. The slow-mode capacitors
+now go to the output gates GP and GN as plain Miller capacitors, and only the fast-mode pair returns
+at the cascode sources. On the schematic the slow-mode margin became 70.2 degrees at ss_cold with
+a gain margin of 12.9 dB, and the function bench read 0.07 mV at its worst corner.
+
+Fast-mode gain margin under 10 dB
+---------------------------------
+With the slow mode fixed, the fast-mode gain margin was 6.7 to 8.0 dB (schematic, worst at ss_cold
+with the follower at 0.3 V). The loop gain showed a lightly damped pole pair near 45 to 50 MHz on
+the nMOS side, from the same inner loop, and the gain margin followed roughly the cascode gm over
+the input gm. Scratch runs of the loop bench at all four corners gave the worst margins below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst fast-mode gain margin
+   * - none
+     - 6.8 dB
+   * - 1 kOhm in series with each cascode capacitor
+     - 1.8 dB
+   * - 3 kOhm in series with each cascode capacitor
+     - -5.3 dB
+   * - 180 fF from each output gate to its rail
+     - 5.1 dB
+   * - top sources at 30 uA
+     - 6.0 dB
+   * - cascode capacitors 3.4 pF
+     - 7.8 dB
+   * - output quiescent current 400 uA
+     - 7.2 dB
+   * - plain Miller capacitors in fast mode too
+     - 9.6 dB, but 51 degrees of phase margin
+   * - top cascodes 240 um and bottom cascodes 96 um
+     - 8.6 dB
+   * - the wider cascodes and a 32 uA tail
+     - 10.3 dB
+
+The cascodes are now twice as wide and the tail carries 32 uA in place of 40 uA. On the schematic
+the worst fast-mode gain margin is 10.3 dB and the lowest unity-gain frequency 6.0 MHz at ss_hot.
+The extracted figures are in the README.
+
+Both output devices conducted during wake-up
+--------------------------------------------
+After EN rose, VABP was set before VCN and VABN, so the control pMOS pulled GN up while the bottom
+cascode and the control nMOS could not yet sink, and both output devices conducted. Started from a
+converged power-down operating point (next note), OUT dipped by 952, 725, 739 and 1628 mV at tt,
+ss_cold, ss_hot and ff_hot, and the supply peaked at 1.95, 1.85, 1.34 and 1.19 mA (schematic,
+bench wakeup). VCN was fed from the switch-reference diode, whose 1 uA also charges the gate of the
+current switch, so VCN reached half its final value 720 ns after EN at tt against 430 ns for VABP.
+VABN was fed from VBPS, which comes up late. VCN now has a small diode of its own, fed 1 uA from
+the root, and VABN is fed from the scaled root VBPT. The dip became 98, 140, 72 and 77 mV and the
+peak supply current 1.02, 1.41, 0.83 and 0.82 mA at the same corners (schematic), and wake-up
+itself fell from 1.11 to 0.96 us at tt. On the extracted core the dip is 167 mV and the peak
+934 uA at tt.
+
+Transient benches started from a failed operating point
+-------------------------------------------------------
+Every transient bench starts in power-down, where many nets touch only off devices. Gmin and source
+stepping failed, and ngspice fell back to a transient operating point, which left those nets
+wherever the ramp put them. A 1 TOhm shunt on every node (``rshunt``) lets the operating point
+converge. It moved the starting state: at tt the wake-up time went from 0.86 to 1.11 us and the
+wake-up dip from 456 to 952 mV on the circuit of that time, which is how the previous note's fault
+came to light in full. The shunts draw about 0.2 nA in power-down, against the 50 nA row.
+
+The loop bench read a dead loop
+-------------------------------
+With the tail at 32 uA, the loop bench at ss_cold read |T| of 1e-7 in slow mode at VDD - 0.3 V, and
+at tt in fast mode at VDD - 0.3 V. Its operating point had fallen back to a transient one, and
+there the 1 GH inductor that broke the loop held it open. The loop is now broken by 1 MOhm and
+1 F, which close it for DC in any kind of operating point, the nodes start at the common mode, and
+the separate ``op`` that repeated the AC run's own operating point is gone.
+
+Offset samples stopped on the time step
+---------------------------------------
+On the schematic, mismatch sample 63 at tt stopped with "timestep too small" on OUT 354 ns after
+EN, and a tenfold abstol let it through. On the extracted core six of the 100 samples stopped the
+same way, 320 to 340 ns after EN, with that abstol. A 5 ns largest step let all six through but
+doubled the run time, and breakpoints every few nanoseconds over the wake-up made each sample
+eight times slower. Offset is a DC figure, so the offset bench no longer wakes the macro. It
+starts enabled in each mode from a converged operating point and holds it for 2 us, which a
+latched or drifting state would not survive, and all 100 samples complete. Wake-up is judged by
+its own bench.
+
+The function bench was too slow on the extracted core
+-----------------------------------------------------
+A 1 ns step over the whole record took 10 minutes a corner on the extracted core. A 20 ns step
+with 1 ns only over the judging windows hid the old slow-mode ringing entirely (0.04 mV at tt on
+the first circuit). A 4 ns step, a fifteenth of the 66 ns ringing period, with 1 ns over each
+judging window, still reads 153.4 mV on the first circuit, and the conversions were shortened to
+10 us in slow mode and 3 us in fast mode after the slowest slow-mode settling measured (8 us at
+ss_cold from 0.3 V). The bench takes about 7 minutes a corner on the extracted core.
+
 Slow-mode class-AB minimum current
 ----------------------------------
 This one is still open. With the narrow control nMOS, the class-AB loop no longer holds a minimum
 current in slow mode. When the follower sits at VDD - 0.3 V and the output sources its full load
 current, the output nMOS turns off and GN falls until the output-side bottom cascode leaves
-saturation (``make size MODE=slow``, OUT high, -52 mV at ss_hot and -92 mV at ff_hot). The rows
-that this could touch (function, swing and gain at mid-supply) are met at every corner, but a
-slow-mode output that crosses over from sourcing to sinking will do so with a dead band. A
-minimum-current clamp on GN in slow mode is the likely fix.
+saturation (``make size MODE=slow``, OUT high, -52 mV at ss_hot and -92 mV at ff_hot on the first
+circuit). Two attempts gave the wide control nMOS a gate bias of its own in slow mode, from a
+replica of it stacked on the output-nMOS replica, so that it idles at a small current and takes
+over when GN falls. With an idle current of 0.2 uA the cascode kept 97 mV at ff_hot, and with
+0.05 uA it kept 49 mV at ff_hot and 89 mV at ss_hot, but in both the slow-mode loop gain at ff_hot
+and mid-supply turned to positive feedback at DC again (-178 degrees at 1 Hz), because the wide
+device's substrate current returns even at that current. Both were taken out. The rows that this
+could touch (function, swing and gain) are met at every corner, and the slow mode crosses over
+from sourcing to sinking with a dead band.
+
+Input gm deviation, one attempt
+-------------------------------
+The stretch rows gm_flat_fast and gm_flat_slow miss because the n pair gives more gm than the p pair
+at the same full tail current, at gm/ID near 30 against 24 (``make size MODE=slow``). One attempt
+narrowed the n pair to move it towards moderate inversion, in scratch runs of the gm bench on the
+schematic at all four corners. At 45 um a side the worst deviation fell from 14.7 to 12.4 % in fast
+mode and from 19.6 to 16.2 % in slow mode, still above 10 %, and the n pair's share of the offset
+would grow by about 40 %, which the 6 mV slow-mode row can't spare. At 30 um the fast-mode
+crossing at ss_hot fell to 5.3 MHz. The n pair stays at 90 um.
+
+Layout rules met while drawing
+------------------------------
+The first cuts of the blocks failed the kit's latch-up rule LU.a (p+ active more than 20 um from a
+well tie) in the summing stage, NW.e1 (0.62 um of NWell around a tie under thick oxide) in the
+output stage, and NBL.b at a step of the summing stage's VDD well. Each block now has tie rows
+within 20 um of every device, wider wells around the ties, and the well step set back from the
+end of the tie row.

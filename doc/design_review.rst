@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan of meerkat-drive was reviewed before any circuit was drawn. The reviewers had only the
-specification and the plan, and they worked each case by hand. A second reading of the plan later
-added two more cases (C1 and C2). The table keeps every finding, the fix that the circuit or the
-benches carry now, and the run that covers it. Where the circuit moved away from the plan's fix,
-the entry says so.
-
-Figures quoted here come from ``signoff run signoff/meerkat.toml`` and ``make size`` on the
-schematic netlist with estimated wire loads. Nothing here comes from a drawn layout yet.
+specification and the plan, and they worked each case by hand. A second reading of the plan added
+two cases (C1 and C2), a review of the first whole circuit added R13 to R16, a review of the plan
+for the drawn core and the model added R17 to R20, and runs at limits, faults and mode changes on
+the first circuit added R21 to R23. The table keeps every finding, the fix that the circuit, the
+benches or the layout carry now, and the row or run that covers it. Where the circuit moved away
+from the plan's fix, the entry says so. Figures of the rows are in the README, and the failures met
+on the way, with their figures, are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -23,89 +23,86 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - Phase margin budgeted at typical. At ff_hot with the smallest Cc the inner poles near
        32 MHz leave about 47 degrees.
      - high
-     - Phase margin is checked at every corner and at three common modes. The output stage runs
-       300 uA in fast mode and the cascoded Miller capacitors return at the folding nodes, which
-       puts a left-half-plane zero near the crossing. The worst fast-mode margin is 69.9 degrees
-       at ff_hot.
+     - Phase margin is checked at every corner, at three common modes and at every 0 dB crossing.
+       The output stage runs 300 uA in fast mode and the cascoded Miller capacitors return at the
+       folding nodes, which puts a left-half-plane zero near the crossing.
      - row pm_fast (bench loop)
    * - R2
      - Unity-gain frequency under 20 % margin at ss_hot with the largest Cc and one pair carrying
        the tail.
      - medium
-     - Input gm is at least 320 uS at typical over the whole range, Cc is 2.8 pF to each
-       cascode source. The lowest crossing is 7.9 MHz at ss_hot.
-     - row ugf_fast (bench loop, lowest of three common modes), ugf_min_fast_mhz of bench gm
+     - Input gm over the whole range and 2.8 pF to each cascode source. The tail was later cut to
+       32 uA for gain margin (R14), which leaves the lowest crossing at ss_hot with about 20 %
+       margin on the extracted core.
+     - row ugf_fast (bench loop, lowest of three common modes), row ugf_fast_extracted of the
+       drawn core, ugf_min_fast_mhz of bench gm
    * - R3
      - Bias nodes slower than the wake-up budget (VBPS near 300 ns at ss_cold).
      - high as a budget
-     - VBPS and VBNS carry 16 uA in fast mode. The nodes still settle in 0.7 to 1.15 us, not
+     - VBPS and VBNS carry 16 uA in fast mode. The nodes still settle in about 0.7 to 1.2 us, not
        the 150 ns of the budget, because the scaled root and the tail gate share one node fed by
-       the 1 uA root feed, and the VCP and VCN legs charge about 1.2 pF of cascode gate from
-       2 uA. A 3 uA root feed was tried: VBPT, VBNS and VBPS then settled in about 0.4 us, but
-       VCP and VCN still took 0.8 to 1.2 us and wake-up did not improve, so the 1 uA feed was
-       kept. Wake-up is met with margin (1.13 us at ss_hot against 2 us).
+       the 1 uA root feed. A 3 uA root feed was tried on the first circuit and did not shorten
+       wake-up, so the 1 uA feed was kept. VCN now has its own feed diode (R21). Wake-up is met
+       with margin.
      - row wake_fast and the settle_*_ns figures of bench wakeup
    * - R4
      - Slow-mode current miscounted; DIBL between the replica stacks and the output devices.
      - medium
-     - The scaled root has its own 1 uA feed. The output nMOS is 1 um long, because at 0.5 um
-       its DIBL raised the slow-mode current at the top of the input range. The In/2 adders take
-       their diode current at In/4. Worst slow-mode current 45.2 uA at tt.
+     - The scaled root has its own 1 uA feed. The output nMOS is 1 um long, because at 0.5 um its
+       DIBL raised the slow-mode current at the top of the input range. The In/2 adders take
+       their diode current at In/4.
      - row iq_slow (bench supply), branch table of ``make size MODE=slow``
    * - R5
      - The core does not fit 120 x 120 um.
      - high as a budget
-     - Planned at 140 x 140 um. The core is not drawn yet.
-     - pending item layout
+     - The core is drawn at 175 x 146 um, with the four capacitors over the bias block and between
+       the output bands, and a channel between the columns for the compensation switches and the
+       routes.
+     - meerkat_opamp.area_um2 of ``signoff run signoff/meerkat_core.toml``
    * - R6
      - Slow mode pushes the output-side cascodes into triode at ff_hot.
      - high
      - The cascode bias diodes run at the cascodes' density in each mode, and the rppd level
-       shift is 0.3 V in fast mode and 0.2 V in slow mode. That alone left the top cascode below
+       shift is 0.3 V in fast mode and 0.25 V in slow mode. That alone left the top cascode below
        saturation at ff_hot in slow mode, so three quarters of each output device is parked in
-       slow mode. The active quarter then runs at four times the density and lifts GP and GN by
-       about 60 mV. At ff_hot in slow mode the cascodes keep 33 to 86 mV with the output at
-       mid-supply. A further fault at that corner, a negative common-mode conductance from the
-       substrate current of the class-AB control nMOS, was fixed as the design notes describe.
-       The worst slow-mode gain is 89.0 dB at ss_hot.
+       slow mode, which lifts GP and GN by about 60 mV. A negative common-mode conductance from
+       the substrate current of the class-AB control nMOS was fixed as the design notes describe.
      - row gain_slow, stack margins of ``make size MODE=slow``
    * - R7
      - The wake-up bench would pass an amplifier that never wakes, since OUT rests at VDD/2.
      - medium
-     - The follower input sits 10 mV above mid-supply, and the settle measure fails if OUT never
-       enters the 1 mV band. The planted fault is not built yet.
-     - bench wakeup, pending item fault_wake_disabled
+     - The follower input sits 10 mV above mid-supply, and the bench judges OUT against its input
+       (R17).
+     - row wake_fast, planted fault vcp_clamp_polarity
    * - R8
      - Output quiescent current follows the common mode through the floating branch.
      - medium
-     - A second output of the switch mirror adds In/2 to each top node. The floating branch
-       carries 22.7 to 23.0 uA over the range at typical in fast mode.
+     - A second output of the switch mirror adds In/2 to each top node, so the floating branch
+       current stays constant over the range.
      - rows iq_fast and iq_slow (worst of three common modes), branch table of ``make size``
    * - R9
      - Slow-mode compensation plates float in fast mode and leave the rails.
      - medium
      - Transmission gates tie the free plates to OUT in fast mode, and CCP and CCN are clamped
-       in power-down. The function bench runs a slow conversion, a mode change in power-down and
-       fast conversions at 0.3 V and VDD - 0.3 V. Worst error 0.040 mV at ff_hot.
+       in power-down. The function bench runs slow conversions, a mode change in power-down and
+       fast conversions at 0.3 V, VDD/2 and VDD - 0.3 V.
      - row function
    * - R10
      - No saturation margin above GP at ff_hot when the output sinks.
      - medium
-     - Top sources at IC about 3 with 2 um length, cascodes near IC 1, 0.3 V level shift. At
-       ff_hot with the follower at 0.3 V the top source keeps 0.11 V and the output-side cascode
-       0.104 V in fast mode, just above the 0.1 V goal, and the function row holds at that corner.
-     - row function at ff_hot, stack margins of ``make size``
+     - Top sources at IC about 3 with 2 um length, cascodes below IC 1, 0.3 V level shift.
+     - row function at ff_hot (conversions at 0.3 V), stack margins of ``make size``
    * - R11
      - Class-AB stacks lose headroom to body effect.
      - medium
-     - The control pMOS and its replica sit in wells tied to their own sources. The VABN stack
-       keeps 0.68 V of headroom at ss_cold in fast mode.
+     - The control pMOS and its replica sit in wells tied to their own sources, in the layout
+       too.
      - class-AB stack table of ``make size``, rows swing and function at ss_cold
    * - R12
      - Input gm deviation at the stretch limit.
      - low
-     - Not fixed in this cut. The p pair runs near IC 1 rather than 0.3 (IC 0.3 would need about
-       940 um per side), and the deviation reaches 14.7 % in fast mode and 18.1 % in slow mode at ff_hot.
+     - Not fixed. The p pair runs near IC 1 rather than 0.3 (IC 0.3 would need about 940 um per
+       side); one recorded attempt at equal pair gm is in the design notes.
      - stretch rows gm_flat_fast and gm_flat_slow (bench gm)
    * - C1
      - The model's fixed second pole gives a false settling-against-load record, because the
@@ -121,3 +118,75 @@ schematic netlist with estimated wire loads. Nothing here comes from a drawn lay
      - The loop bench runs the follower at 0.3 V, VDD/2 and VDD - 0.3 V in both modes and prints
        the lowest crossing and the lowest margin. Gain stays at mid-supply.
      - rows ugf_fast, pm_fast and pm_slow (bench loop)
+   * - R13
+     - Slow mode oscillates at 14 to 16 MHz as a follower near either rail, hidden by a loop post
+       that read the first crossing only, a function bench at mid-supply only and a 20 ns step.
+     - high
+     - The loop post judges every 0 dB crossing and prints gain margins, the function bench runs
+       slow and fast conversions at three levels and judges the last microsecond before each
+       sample with a 1 ns step, and the slow-mode capacitors became plain Miller capacitors at
+       the output gates. Both benches failed on the first circuit before the fix.
+     - rows pm_slow and function at every corner, the resonant test loops of the measurement
+       tests
+   * - R14
+     - Fast-mode gain margin of 6.8 to 10.4 dB.
+     - medium
+     - Wider cascodes and a 32 uA tail. The loop bench prints gain_margin_fast_db and
+       gain_margin_slow_db; the largest load for 45 degrees belongs to the datasheet, which is
+       not built yet.
+     - gain-margin figures of bench loop, pending item datasheet
+   * - R15
+     - Every transient bench starts from an operating point that converged only by the
+       transient fallback.
+     - low
+     - A 1 TOhm shunt on every node gives the power-down nets a DC path, so the operating point
+       converges; the AC benches also break the loop resistively.
+     - the run logs of every bench (no "Transient op started")
+   * - R16
+     - Noise twice that of the nearest product.
+     - low
+     - Not built: input noise belongs to the datasheet.
+     - pending item datasheet
+   * - R17
+     - The wake-up bench judged OUT against its own final value, so a railed or dead output
+       passed or voided the run.
+     - high
+     - The bench judges |OUT - input| and prints the run length when OUT never enters the 1 mV
+       window.
+     - row wake_fast, planted fault vcp_clamp_polarity, which fails it
+   * - R18
+     - A circuit fault patched only in spice/ never reaches the simulated netlist once the core is
+       drawn.
+     - high
+     - The planted circuit fault patches the layout script and spice/ alike and rebuilds the
+       layout, and the probed bias nets are labelled in the top cell.
+     - planted fault vcp_clamp_polarity in ``signoff run signoff/meerkat.toml``
+   * - R19
+     - Two poles cannot follow the fast-mode settling; a doublet near 2 MHz.
+     - high
+     - Not built: belongs to the model and its bench.
+     - pending items model and meerkat:spec:model_settle
+   * - R20
+     - Extraction can push CI past 30 minutes.
+     - medium
+     - The extraction has 348 transistor fingers. The transient benches were shortened, and the
+       function bench steps at 4 ns with 1 ns over its judging windows. The wall time of the last
+       whole run is in the README.
+     - wall time of ``.ci/run``
+   * - R21
+     - Both output devices conduct during wake-up: OUT dips by up to 1.7 V and the supply peaks
+       at 1.25 mA.
+     - medium
+     - VCN has its own feed diode and VABN is fed from the scaled root, so both come up ahead of
+       VABP. The wakeup bench prints the dip and the peak supply current.
+     - excursion_mv and peak_supply_ua of bench wakeup, design notes
+   * - R22
+     - Switching to slow mode while enabled kicks OUT by half a volt.
+     - low
+     - None needed for the specification; the datasheet, not built yet, gives the kick.
+     - pending item datasheet
+   * - R23
+     - Fast mode has little margin beyond the rated 20 pF.
+     - low
+     - The datasheet, not built yet, gives the largest load for 45 degrees at every corner.
+     - pending item datasheet
