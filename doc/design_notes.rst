@@ -210,7 +210,7 @@ This one is still open. With the narrow control nMOS, the class-AB loop no longe
 current in slow mode. When the follower sits at VDD - 0.3 V and the output sources its full load
 current, the output nMOS turns off and GN falls until the output-side bottom cascode leaves
 saturation (``make size MODE=slow``, OUT high, -52 mV at ss_hot and -92 mV at ff_hot on the first
-circuit). Two attempts gave the wide control nMOS a gate bias of its own in slow mode, from a
+circuit, and -89 mV and -121 mV with today's wider cascodes). Two attempts gave the wide control nMOS a gate bias of its own in slow mode, from a
 replica of it stacked on the output-nMOS replica, so that it idles at a small current and takes
 over when GN falls. With an idle current of 0.2 uA the cascode kept 97 mV at ff_hot, and with
 0.05 uA it kept 49 mV at ff_hot and 89 mV at ss_hot, but in both the slow-mode loop gain at ff_hot
