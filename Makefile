@@ -18,6 +18,7 @@ venv: .venv/.stamp
 include mk/gmid.mk
 include mk/size.mk
 include mk/layout.mk
+include mk/crossed.mk
 
 test: venv
 	$(PYTHON) -m pytest tests -q

@@ -229,6 +229,19 @@ mode and from 19.6 to 16.2 % in slow mode, still above 10 %, and the n pair's sh
 would grow by about 40 %, which the 6 mV slow-mode row can't spare. At 30 um the fast-mode
 crossing at ss_hot fell to 5.3 MHz. The n pair stays at 90 um.
 
+Crossed corners
+---------------
+``make crossed`` runs the loop, wakeup, swing and function benches on the extracted core at six
+corners that the locked ones don't cover: ff at 2.7 V and 105 C, ss at 2.7 V and -40 C with the
+fast passives, ff at 3.6 V and 105 C with the slow passives, sf and fs at 2.7 V and -40 C, and ss
+at 3.6 V and 105 C. The first run found one failure. The swing bench read 569 and 595 mV for the
+slow-mode output low at the two 3.6 V, 105 C corners with the slow passives, because the
+slow-mode output slews at about 0.2 V/us there and had not reached the rail when the bench read
+it, 18 us after the input flipped. It was a bench fault, not a headroom one. The slow-mode low
+phase now gets 28 us, and the second run met every row's limit at every crossed corner: the
+slow-mode output low came to 12.6 and 14.9 mV, the worst fast-mode gain margin 10.3 dB (ss with
+the fast passives), the worst wake-up 1.13 us and the worst follower error 0.55 mV.
+
 Layout rules met while drawing
 ------------------------------
 The first cuts of the blocks failed the kit's latch-up rule LU.a (p+ active more than 20 um from a
