@@ -121,7 +121,8 @@ Fast-mode gain margin under 10 dB
 With the slow mode fixed, the fast-mode gain margin was 6.7 to 8.0 dB (schematic, worst at ss_cold
 with the follower at 0.3 V). The loop gain showed a lightly damped pole pair near 45 to 50 MHz on
 the nMOS side, from the same inner loop, and the gain margin followed roughly the cascode gm over
-the input gm. Scratch runs of the loop bench at all four corners gave the worst margins below:
+the input gm. This was worked out in a scratch AC run of the whole loop at that corner and common
+mode, probing the transfer from the loop break to GP, GN, NP and PP, not in a block-level deck. Scratch runs of the loop bench at all four corners gave the worst margins below:
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +191,13 @@ On the schematic, mismatch sample 63 at tt stopped with "timestep too small" on 
 EN, and a tenfold abstol let it through. On the extracted core six of the 100 samples stopped the
 same way, 320 to 340 ns after EN, with that abstol. A 5 ns largest step let all six through but
 doubled the run time, and breakpoints every few nanoseconds over the wake-up made each sample
-eight times slower. Offset is a DC figure, so the offset bench no longer wakes the macro. It
-starts enabled in each mode from a converged operating point and holds it for 2 us, which a
-latched or drifting state would not survive, and all 100 samples complete. Wake-up is judged by
-its own bench.
+eight times slower. Offset is a DC figure, so the offset bench no longer wakes the macro from
+power-down. An operating point taken directly at full supply fell back to ngspice's transient one
+for 15 of the 100 samples when enabled, and a DC sweep of EN or of the supply from zero still for
+4 and 10 of them. The bench now ramps the supply over 2 us with EN high, from every node at ground
+(``uic``, no operating point at all), and reads each mode 10 us later. All 100 samples complete,
+with neither fallback nor time-step failure, and the offsets of the failing samples agree with
+their earlier values within 3 uV.
 
 The function bench was too slow on the extracted core
 -----------------------------------------------------
@@ -218,6 +222,14 @@ and mid-supply turned to positive feedback at DC again (-178 degrees at 1 Hz), b
 device's substrate current returns even at that current. Both were taken out. The rows that this
 could touch (function, swing and gain) are met at every corner, and the slow mode crosses over
 from sourcing to sinking with a dead band.
+
+Quiescent current under mismatch
+--------------------------------
+The class-AB quiescent current rests on the matching of the replica stacks with the output and
+control devices. The offset bench prints each sample's supply current. Over its 100 samples at tt
+on the extracted core, the fast-mode current is 413.8 uA on average with a 3-sigma spread of
+59.6 uA (14.4 %), and the slow-mode current 38.8 uA with 4.8 uA (12.3 %). Even at 3 sigma both
+stay well inside the 700 uA and 60 uA rows, which are judged without mismatch.
 
 Input gm deviation, one attempt
 -------------------------------
