@@ -9,8 +9,10 @@ power-down in 2 us.
 The circuit is hand-written SPICE in five blocks, made of the kit's sg13_hv MOS devices, rppd resistors
 and cap_cmim capacitors. A complementary input stage with constant-gm current switching drives a
 folded-cascode summing stage, which drives a Monticelli class-AB output stage. Cascoded Miller capacitors
-compensate the loop. Every device is sized from gm/ID tables of the sg13_hv transistors, which
-`make gmid` builds and `make size` compares with the simulated operating point.
+compensate the loop in fast mode, and slow mode adds plain Miller capacitors at the output gates. Every
+device is sized from gm/ID tables of the sg13_hv transistors, which `make gmid` builds and `make size`
+compares with the simulated operating point. The whole amplifier is drawn as one core of 175 x 146 um by
+`layout/meerkat_opamp.py`, and every bench simulates the core as extracted from that layout.
 
 ```
            IBIAS   EN   MODE
@@ -24,13 +26,19 @@ compensate the loop. Every device is sized from gm/ID tables of the sg13_hv tran
  ---->| meerkat_   |->| meerkat_       |->| meerkat_output    |---+--> OUT
  INN  | input      |  | summing        |  | class-AB control, |   |
  ---->| n, p pairs |  | folded cascode |  | output devices    |   |
-      +------------+  +--^---------^---+  +-------------------+   |
-                         | NP      | PP                           |
-                      +--+---------+---+                          |
-                      | meerkat_comp   |<-------------------------+
-                      | Cc, slow Cc    |
-                      +----------------+
+      +------------+  +--^---------^---+  +--^-----------^----+   |
+                         | NP, PP  | GP, GN  |           |        |
+                      +--+---------+---------+-----------+--+     |
+                      | meerkat_comp: Cc at NP and PP, slow |<----+
+                      | mode adds Cc at GP and GN           |
+                      +-------------------------------------+
 ```
+
+![Drawn core](doc/layout.png)
+
+`doc/layout.png` is made from the GDS by `make layout-plot`. The input pairs sit in the left column
+between the two bands of the summing stage, the bias block in the right column under the four
+capacitors, and the output devices in the bands above and below it.
 
 ## Pins
 
@@ -45,35 +53,46 @@ compensate the loop. Every device is sized from gm/ID tables of the sg13_hv tran
 
 ## Results
 
-Every figure below comes from the schematic netlist with estimated wire loads (no layout is drawn yet),
-in the run `signoff run -j 8 signoff/meerkat.toml` of this tree. Its per-corner values are in
-`build/signoff/meerkat/spec/values.csv` after a run. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V,
--40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C). Offset is the 3-sigma spread of 100 mismatch
-samples at tt.
+Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a fresh
+clone of commit d4f1f0d (`signoff run -j 8` on both configurations, 18 minutes on 8 cores, about
+100 CPU minutes). The per-corner values are in `build/signoff/meerkat/spec/values.csv` and
+`build/signoff/meerkat_core/spec/values.csv` after a run. The corners are tt (3.3 V, 27 C), ss_cold
+(2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and fast corners with the
+matching resistor and capacitor corners. Offset is the 3-sigma spread of 100 mismatch samples at tt.
+`signoff/meerkat.toml` ends SIGNOFF OPEN, with only the model row open, and `signoff/meerkat_core.toml`
+ends SIGNOFF PASS. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
 
-| Row | Limit | Worst figure (schematic) | Status |
-|---|---|---|---|
-| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.018 mV | met |
-| Follower error at the sample instant (function) | at most 2 mV | 0.040 mV at ff_hot | met |
-| Open-loop DC gain, fast mode | at least 80 dB | 107.5 dB at ff_hot | met |
-| Open-loop DC gain, slow mode | at least 80 dB | 89.0 dB at ss_hot | met |
-| Unity-gain frequency, fast mode | at least 5 MHz | 7.9 MHz at ss_hot | met |
-| Phase margin, fast mode | at least 55 deg | 69.9 deg at ff_hot | met |
-| Phase margin, slow mode | at least 55 deg | 86.3 deg at ss_cold | met |
-| Wake-up to within 1 mV, fast mode | at most 2 us | 1.13 us at ss_hot | met |
-| Output swing from each rail, both modes | at most 150 mV | 13.6 mV (low, slow mode, ss_hot) | met |
-| Input offset, fast mode, 3 sigma | within 6 mV | 3.5 mV | met |
-| Input offset, slow mode, 3 sigma | within 6 mV | 4.4 mV | met |
-| Quiescent current, fast mode, tt | at most 700 uA | 499 uA | met |
-| Quiescent current, slow mode, tt | at most 60 uA | 45.2 uA | met |
-| Power-down current, ff_hot (stretch) | at most 50 nA | 23.5 nA | met |
-| Input gm deviation, fast mode (stretch) | at most 10 % | 14.7 % at ff_hot | missed |
-| Input gm deviation, slow mode (stretch) | at most 10 % | 18.1 % at ff_hot | missed |
-| Model against transistors, settling time | at most 15 % | no model yet | pending |
+| Row | Limit | Worst figure (extracted) | Margin | Status |
+|---|---|---|---|---|
+| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.022 mV | 1.98 mV | met |
+| Follower error at the sample instant (function) | at most 2 mV | 0.34 mV at ff_hot | 1.66 mV | met |
+| Open-loop DC gain, fast mode | at least 80 dB | 108.4 dB at ss_hot | 28.4 dB | met |
+| Open-loop DC gain, slow mode | at least 80 dB | 88.5 dB at ss_hot | 8.5 dB | met |
+| Unity-gain frequency, fast mode (ugf_fast, and ugf_fast_extracted of the core) | at least 5 MHz | 6.02 MHz at ss_hot | 1.02 MHz (20 %) | met |
+| Phase margin, fast mode | at least 55 deg | 70.7 deg at ff_hot | 15.7 deg | met |
+| Phase margin, slow mode | at least 55 deg | 74.2 deg at ss_cold | 19.2 deg | met |
+| Wake-up to within 1 mV, fast mode | at most 2 us | 1.12 us at ss_hot | 0.88 us | met |
+| Output high, fast mode | at most 150 mV | 3.6 mV at ss_hot | 146 mV | met |
+| Output low, fast mode | at most 150 mV | 4.3 mV at ss_hot | 146 mV | met |
+| Output high, slow mode | at most 150 mV | 11.5 mV at ss_hot | 138 mV | met |
+| Output low, slow mode | at most 150 mV | 13.5 mV at ss_hot | 136 mV | met |
+| Input offset, fast mode, 3 sigma | within 6 mV | 3.67 mV | 2.33 mV | met |
+| Input offset, slow mode, 3 sigma | within 6 mV | 4.97 mV | 1.03 mV | met |
+| Quiescent current, fast mode, tt | at most 700 uA | 461 uA | 239 uA | met |
+| Quiescent current, slow mode, tt | at most 60 uA | 42.7 uA | 17.3 uA | met |
+| Power-down current, ff_hot (stretch) | at most 50 nA | 20.2 nA | 29.8 nA | met |
+| Input gm deviation, fast mode (stretch) | at most 10 % | 14.7 % at ff_hot | -4.7 % | missed |
+| Input gm deviation, slow mode (stretch) | at most 10 % | 19.6 % at ff_hot | -9.6 % | missed |
+| Model against transistors, settling time | at most 15 % | no model yet | | pending |
 
-Gain, crossing and margin are the worst over the follower at 0.3 V, VDD/2 and VDD - 0.3 V, except the
-gains, which are taken at mid-supply. The open items, with their reasons, are in `signoff/pending`, and
-the failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst).
+Gain is taken at mid-supply. Crossing and margins are the worst over the follower at 0.3 V, VDD/2 and
+VDD - 0.3 V, and the phase margin is the worst over every 0 dB crossing. The same run's loop bench
+prints gain margins of 11.6 to 12.5 dB in fast mode and 14.5 to 17.7 dB in slow mode over the
+corners. Its wakeup bench prints an output dip after EN of 145 to 186 mV and a peak supply current
+of 0.63 to 1.22 mA. Both planted faults were caught in that run: the VCP clamp on the wrong enable
+polarity fails row wake_fast, and the open MODE leg fails LVS. The open items, with their reasons, are
+in `signoff/pending`, and the failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst),
+including the crossed corners that `make crossed` runs outside CI.
 
 ## Getting started
 
@@ -83,12 +102,14 @@ The project needs these tools on the machine:
   figure to the specification. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   every failing item is on the pending list, `signoff/pending`, and those rows still stand.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+- KLayout with the kit's PCells, which draws the core, and Magic and netgen, which `signoff` runs for
+  extraction and LVS.
 - Python 3.11 with `venv`. The Makefile installs numpy, scipy, matplotlib and pytest into `.venv`.
 
 Two commands do all the set-up:
 
 ```
-make signoff    # builds the virtual environment, runs signoff on every configuration, prints signoff/pending
+make signoff    # builds the virtual environment and the layout, runs signoff on every configuration, prints signoff/pending
 make test       # builds the virtual environment and runs the measurement-code tests
 ```
 
@@ -97,7 +118,11 @@ Other targets:
 ```
 make gmid                 # gm/ID tables of sg13_hv nMOS and pMOS into build/gmid/
 make size MODE=fast       # device-by-device sizing report against the tables (also MODE=slow)
+make layout               # the drawn core, build/gds/meerkat_opamp.gds
+make layout-plot          # doc/layout.png from the GDS
+make crossed              # loop, wakeup, swing and function benches at the crossed corners, outside CI
 signoff sim signoff/meerkat.toml function --corner tt    # one bench at one corner while designing
+signoff extract signoff/meerkat_core.toml                # LVS of the drawn core alone, in seconds
 ```
 
 ## Repository
@@ -105,11 +130,12 @@ signoff sim signoff/meerkat.toml function --corner tt    # one bench at one corn
 | Path | Contents |
 |---|---|
 | `spice/` | The five blocks and the top cell `meerkat_opamp`, one subcircuit a file |
+| `layout/` | `meerkat_opamp.py`, the KLayout script that draws the core block by block, and the plot script |
 | `bench/` | Testbenches, plain ngspice decks: function, loop, wakeup, swing, offset, supply, gm |
 | `python/meerkat/` | Raw-file reader, loop and settling measurements, worst-case picks, bench post steps, gm/ID tables, design equations and the sizing report |
-| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/` |
-| `signoff/` | `meerkat.toml`, the locked limits copied as `meerkat.limits.toml`, and `pending` |
-| `doc/` | Design review table and design notes |
+| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | `meerkat.toml` (every row, on the extracted core), `meerkat_core.toml` (the drawn checks), the locked limits copied as `*.limits.toml`, `pending`, and the crossed corners in `extra/` |
+| `doc/` | Design review table, design notes and the layout plot |
 
-Not built yet, and listed in `signoff/pending`: the Verilog-A model and its bench, the drawn and extracted
-core, the datasheet, and the planted faults.
+Not built yet, and listed in `signoff/pending`: the Verilog-A model and its bench, the datasheet, and the
+planted circuit fault that moves a figure of the model.
