@@ -201,8 +201,8 @@ their earlier values within 3 uV.
 
 The function bench was too slow on the extracted core
 -----------------------------------------------------
-The extraction carries 348 transistor fingers and 647 wiring capacitors against the schematic's 96
-instances. As soon as the core first extracted, the loop bench (an AC run) took 35 s at tt against
+The extraction carries 348 transistor fingers and 647 wiring capacitors against the schematic's 97
+transistors. As soon as the core first extracted, the loop bench (an AC run) took 35 s at tt against
 13 s on the schematic, and the function bench with a 1 ns step over its whole record took 10
 minutes a corner. A 20 ns step
 with 1 ns only over the judging windows hid the old slow-mode ringing entirely (0.04 mV at tt on
