@@ -224,7 +224,9 @@ over when GN falls. With an idle current of 0.2 uA the cascode kept 97 mV at ff_
 and mid-supply turned to positive feedback at DC again (-178 degrees at 1 Hz), because the wide
 device's substrate current returns even at that current. Both were taken out. The rows that this
 could touch (function, swing and gain) are met at every corner, and the slow mode crosses over
-from sourcing to sinking with a dead band.
+from sourcing to sinking with a dead band. A clamp from VDD into GN, gated from a replica stack
+at the minimum current, would keep its substrate current out of GP because its drain is the
+supply; it has not been tried.
 
 Quiescent current under mismatch
 --------------------------------
