@@ -102,10 +102,10 @@ Slow mode rang near either rail
 As a follower with the full load, slow mode rang at 15 to 25 MHz with OUT near a rail, and the
 benches did not see it. The loop post took the phase margin at the first 0 dB crossing only, the
 function bench ran slow mode only at mid-supply with a 20 ns step, and the gm bench held OUT at
-mid-supply. With the benches rebuilt, the first circuit failed both rows. The loop bench at
-ss_cold read a slow-mode margin of -102.5 degrees at a second crossing near 25 MHz (``signoff sim``
-of bench loop), and the function bench at tt with a 1 ns step read 156.4 mV at 0.3 V and 77.6 mV at
-VDD - 0.3 V in slow mode, so row function_tt read 156.4 mV.
+mid-supply. With the benches rebuilt, the first circuit failed both rows on its schematic. The loop
+bench at ss_cold read a slow-mode margin of -102.5 degrees at a second crossing near 25 MHz
+(``signoff sim`` of bench loop), and the function bench at tt with a 1 ns step read 156.4 mV at 0.3
+V and 77.6 mV at VDD - 0.3 V in slow mode, so row function_tt read 156.4 mV.
 
 The cause is the inner loop that the cascode Miller capacitors close: OUT, the capacitor, the
 cascode source, the cascode, the output gate and the output device. Its loop gain above
@@ -122,7 +122,8 @@ With the slow mode fixed, the fast-mode gain margin was 6.7 to 8.0 dB (schematic
 with the follower at 0.3 V). The loop gain showed a lightly damped pole pair near 45 to 50 MHz on
 the nMOS side, from the same inner loop, and the gain margin followed roughly the cascode gm over
 the input gm. This was worked out in a scratch AC run of the whole loop at that corner and common
-mode, probing the transfer from the loop break to GP, GN, NP and PP, not in a block-level deck. Scratch runs of the loop bench at all four corners gave the worst margins below:
+mode, probing the transfer from the loop break to GP, GN, NP and PP, not in a block-level deck.
+Scratch runs of the loop bench on the schematic at all four corners gave the worst margins below:
 
 .. list-table::
    :header-rows: 1
@@ -173,17 +174,18 @@ Transient benches started from a failed operating point
 Every transient bench starts in power-down, where many nets touch only off devices. Gmin and source
 stepping failed, and ngspice fell back to a transient operating point, which left those nets
 wherever the ramp put them. A 1 TOhm shunt on every node (``rshunt``) lets the operating point
-converge. It moved the starting state: at tt the wake-up time went from 0.86 to 1.11 us and the
-wake-up dip from 456 to 952 mV on the circuit of that time, which is how the previous note's fault
-came to light in full. The shunts draw about 0.2 nA in power-down, against the 50 nA row.
+converge. It moved the starting state: at tt on the schematic the wake-up time went from 0.86 to
+1.11 us and the wake-up dip from 456 to 952 mV on the circuit of that time, which is how the
+previous note's fault came to light in full. The shunts draw about 0.2 nA in power-down, against the
+50 nA row.
 
 The loop bench read a dead loop
 -------------------------------
-With the tail at 32 uA, the loop bench at ss_cold read |T| of 1e-7 in slow mode at VDD - 0.3 V, and
-at tt in fast mode at VDD - 0.3 V. Its operating point had fallen back to a transient one, and
-there the 1 GH inductor that broke the loop held it open. The loop is now broken by 1 MOhm and
-1 F, which close it for DC in any kind of operating point, the nodes start at the common mode, and
-the separate ``op`` that repeated the AC run's own operating point is gone.
+With the tail at 32 uA, the loop bench read a loop gain of 1e-7 on the schematic at ss_cold in slow
+mode at VDD - 0.3 V, and at tt in fast mode at VDD - 0.3 V. Its operating point had fallen back to a
+transient one, and there the 1 GH inductor that broke the loop held it open. The loop is now broken
+by 1 MOhm and 1 F, which close it for DC in any kind of operating point, the nodes start at the
+common mode, and the separate ``op`` that repeated the AC run's own operating point is gone.
 
 Offset samples stopped on the time step
 ---------------------------------------
@@ -217,16 +219,16 @@ This one is still open. With the narrow control nMOS, the class-AB loop no longe
 current in slow mode. When the follower sits at VDD - 0.3 V and the output sources its full load
 current, the output nMOS turns off and GN falls until the output-side bottom cascode leaves
 saturation (``make size MODE=slow``, OUT high, -52 mV at ss_hot and -92 mV at ff_hot on the first
-circuit, and -89 mV and -121 mV with today's wider cascodes). Two attempts gave the wide control nMOS a gate bias of its own in slow mode, from a
-replica of it stacked on the output-nMOS replica, so that it idles at a small current and takes
-over when GN falls. With an idle current of 0.2 uA the cascode kept 97 mV at ff_hot, and with
-0.05 uA it kept 49 mV at ff_hot and 89 mV at ss_hot, but in both the slow-mode loop gain at ff_hot
-and mid-supply turned to positive feedback at DC again (-178 degrees at 1 Hz), because the wide
-device's substrate current returns even at that current. Both were taken out. The rows that this
-could touch (function, swing and gain) are met at every corner, and the slow mode crosses over
-from sourcing to sinking with a dead band. A clamp from VDD into GN, gated from a replica stack
-at the minimum current, would keep its substrate current out of GP because its drain is the
-supply; it has not been tried.
+circuit, and -89 mV and -121 mV with today's wider cascodes). Two attempts gave the wide control
+nMOS a gate bias of its own in slow mode, from a replica of it stacked on the output-nMOS replica,
+so that it idles at a small current and takes over when GN falls. With an idle current of 0.2 uA the
+cascode kept 97 mV at ff_hot, and with 0.05 uA it kept 49 mV at ff_hot and 89 mV at ss_hot, but in
+both the slow-mode loop gain at ff_hot and mid-supply turned to positive feedback at DC again (-178
+degrees at 1 Hz), because the wide device's substrate current returns even at that current. Both
+were taken out. The rows that this could touch (function, swing and gain) are met at every corner,
+and the slow mode crosses over from sourcing to sinking with a dead band. A clamp from VDD into GN,
+gated from a replica stack at the minimum current, would keep its substrate current out of GP
+because its drain is the supply; it has not been tried.
 
 Quiescent current under mismatch
 --------------------------------

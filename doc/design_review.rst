@@ -151,7 +151,7 @@ on the way, with their figures, are in the design notes.
      - The wake-up bench judged OUT against its own final value, so a railed or dead output
        passed or voided the run.
      - high
-     - The bench judges |OUT - input| and prints the run length when OUT never enters the 1 mV
+     - The bench judges ``|OUT - input|`` and prints the run length when OUT never enters the 1 mV
        window.
      - row wake_fast, planted fault vcp_clamp_polarity, which fails it
    * - R18
