@@ -1729,7 +1729,7 @@ def draw_top(layout):
 
     # channel lanes: Metal4 legs from each pad to the lane, Metal5 along the lane
     for position, net in enumerate(LANES):
-        if net in ("NP",):
+        if net == "NP":
             continue
         lane = LANE_WEST + position * LANE_PITCH
         heights = []
@@ -1739,7 +1739,6 @@ def draw_top(layout):
             leg = y + JOGS.get((net, block), 0.0)
             if leg != y:
                 draw.vwire("Metal4", x, y, leg, SIGNAL)
-                draw.via(x, leg, "Metal4", "Metal4")
             draw.hwire("Metal4", min(x, lane), max(x, lane), leg, SIGNAL)
             draw.via(lane, leg, "Metal4", "Metal5")
             heights.append(leg)
@@ -1773,7 +1772,6 @@ def draw_top(layout):
         cx, cy = pad("comp", comp_net)
         draw.via(x, level, "Metal4", "Metal5")
         draw.hwire("Metal5", x, lane, level, SIGNAL)
-        draw.via(lane, level, "Metal4", "Metal5")
         draw.vwire("Metal5", lane, min(level, cy), max(level, cy), SIGNAL)
         draw.via(lane, cy, "Metal4", "Metal5")
         draw.hwire("Metal4", lane, cx, cy, SIGNAL)
