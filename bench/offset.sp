@@ -6,6 +6,8 @@ meerkat_opamp input offset as a follower at mid-supply, both modes
 * ground (uic), and is read 10 us later. On the extracted core with mismatch, waking from
 * power-down stopped six of the 100 samples with "timestep too small", and operating points at
 * full supply, enabled or in power-down, fell back to ngspice's transient one for up to 15.
+* With a 20 ns largest step, two samples still stopped at the end of the ramp after a small
+* change to the layout; 10 ns carries them through.
 
 * supply and load; the macro's own supply and reference current are measured
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
@@ -39,7 +41,7 @@ save out inp vidd#branch vibias#branch
 foreach mode fast slow
   alterparam speed = $mode
   reset
-  tran 10n 12u 0 20n uic
+  tran 10n 12u 0 10n uic
 
   let offset = 1e3*(v(out) - v(inp))
   meas tran offset_{$mode}_mv avg offset from=11u to=12u

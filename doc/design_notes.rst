@@ -199,7 +199,10 @@ for 15 of the 100 samples when enabled, and a DC sweep of EN or of the supply fr
 4 and 10 of them. The bench now ramps the supply over 2 us with EN high, from every node at ground
 (``uic``, no operating point at all), and reads each mode 10 us later. All 100 samples complete,
 with neither fallback nor time-step failure, and the offsets of the failing samples agree with
-their earlier values within 3 uV.
+their earlier values within 3 uV. After a later change that removed two unused Metal4 pads from the
+top level, two samples stopped again at the end of the ramp with a 20 ns largest step. The bench now
+steps at 10 ns at most, which carries all 100 samples through with the same 3-sigma figures, at
+about 1.5 times the run time.
 
 The function bench was too slow on the extracted core
 -----------------------------------------------------
