@@ -54,8 +54,8 @@ capacitors, and the output devices in the bands above and below it.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a fresh
-clone of commit 47b3feb (`signoff run -j 8` on both configurations, 27 minutes on 8 cores, about
-150 CPU minutes). The per-corner values are in `build/signoff/meerkat/spec/values.csv` and
+clone of commit 47b3feb (`signoff run -j 8` on both configurations, 27 minutes of wall time on
+8 cores). The per-corner values are in `build/signoff/meerkat/spec/values.csv` and
 `build/signoff/meerkat_core/spec/values.csv` after a run. The corners are tt (3.3 V, 27 C), ss_cold
 (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and fast corners with the
 matching resistor and capacitor corners. Offset is the 3-sigma spread of 100 mismatch samples at tt.
