@@ -19,6 +19,7 @@ include mk/gmid.mk
 include mk/size.mk
 include mk/layout.mk
 include mk/crossed.mk
+include mk/model.mk
 
 test: venv
 	$(PYTHON) -m pytest tests -q
