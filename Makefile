@@ -20,6 +20,7 @@ include mk/size.mk
 include mk/layout.mk
 include mk/crossed.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 test: venv
 	$(PYTHON) -m pytest tests -q

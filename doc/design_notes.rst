@@ -271,3 +271,80 @@ well tie) in the summing stage, NW.e1 (0.62 um of NWell around a tie under thick
 output stage, and NBL.b at a step of the summing stage's VDD well. Each block now has tie rows
 within 20 um of every device, wider wells around the ties, and the well step set back from the
 end of the tie row.
+
+The model and its bench
+=======================
+
+The figures here are from the model bench on the extracted core (``signoff sim signoff/meerkat.toml
+model``) and, where the fit was changed, from the same bench's saved raw files refitted in a
+scratch script. Settling is the 0.1 % settling of a 10 mV fast-mode follower step into 20 pF and
+10 kOhm, from the start of the input's edge, measured on OUT's move less the input's move.
+
+The fast-mode tail comes from VCN
+---------------------------------
+The core settles in 172 ns at tt, though it is inside 100 uV after 72 ns. The rest is a tail of
+-26 uV at 100 ns, -14 uV at 150 ns and -6.5 uV at 200 ns, a time constant near 60 ns, so a
+pole-zero doublet near 2.3 MHz. It was traced on the schematic at tt by holding each bias node with
+100 pF in turn: only VCN, the bottom-cascode gate bias, removed the tail (-14.6 uV at 160 ns became
++0.4 uV, settling went from 181 to 125 ns). VCN sits behind about 212 kOhm (1/gm of its diode XMD1
+and the rppd string XRCN1, XRCN0) with about 0.28 pF of gate capacitance of the bottom cascodes
+XM6 and XM7 and of XMD2. During a step the summing nodes PP and PM kick VCN through the cascodes'
+gate capacitance, and VCN relaxes with that RC. PP follows VCN and drags the 2.8 pF cascode Miller
+capacitor on CCN with it, and the loop nulls that current only with an input error of i / gm. VCN
+has no effect at DC, so the zero sits next to the pole. A second, smaller tail of about 1 uV comes
+the same way through VCP and NP, with a time constant near 200 ns.
+
+A damper on VCN was tried and left out
+--------------------------------------
+A series RC from VCN to VSS (1 pF cap_cmim through a 126 um rppd, about 70 kOhm) shortens the
+tail. On the schematic at tt the settling went from 181 to 135 ns and at ss_hot from 229 to
+168 ns. A bare 0.5 pF capacitor gave 120 and 159 ns but cost 1.7 dB of fast-mode gain margin, the
+RC only 0.4 dB. The RC was drawn over the bottom cascodes and the core stayed DRC- and LVS-clean
+at the same size, and on that extracted core the tt loop read 8.62 MHz, 72.5 degrees and
+11.5 dB. The wakeup bench at ss_cold showed the cost. The new capacitor charges from VCN's 2 uA
+feed, so VCN settled in 2.27 us instead of 0.80 us and the dip of OUT after EN grew from 186 to
+366 mV, though wake_fast improved from 1.08 to 0.89 us. The macro wakes for every conversion and
+an ADC input sees that dip (R21), so the damper was not made. It shrinks the doublet rather than
+removing it, and a damper that wakes with VCN would need a precharge path of its own.
+
+A two-pole model could not follow it
+------------------------------------
+Without the doublet the model settled in 99 ns at tt against the core's 172 ns (42 %), and in
+113 ns at ss_hot against 243 ns (53 %). This is the run in which the model bench was first seen to
+fail: the model's doublet was set to zero spacing in a scratch copy of the bench.
+
+The first fit missed at ss_hot
+------------------------------
+The first fit had a dominant pole, the doublet and two real poles above the crossing, over the
+sweep up to twice the crossing. It left 0.12 to 0.15 degrees rms of phase error, as much as the
+doublet's own phase bump of about 0.5 degrees, because two real poles can't follow the pole pair
+near 45 to 60 MHz that sets the fast-mode gain margin. The doublet came out wrong: the model
+settled within 2.3 % of the core at tt but 17.4 % faster at ss_hot, and row model_settle failed.
+With a pole pair, a pole with its zero and the doublet, the fit leaves 0.005 to 0.011 degrees rms,
+and the errors became 3.5 % (tt), 2.2 % (ss_cold), 10.5 % (ss_hot) and 4.1 % (ff_hot). At ss_hot
+the open-loop data alone, turned into a step response by an inverse transform of 1 / (1 + T),
+give 223 ns against the transient's 243 ns, so part of the remaining gap is outside the
+mid-supply loop gain that the model is fitted to (the follower's 10 mV common-mode step).
+
+The fitted load pole moved too far with the load
+------------------------------------------------
+When the lower fitted real pole (12 to 22 MHz) was taken as the load pole and the output
+transconductance derived from it, the model settled in 401 to 599 ns at 100 pF against the core's
+183 to 250 ns. The open-loop output conductance that the bench measures, with the load taken out,
+is 18 to 22 mS, which puts the load pole at 144 to 173 MHz with 20 pF. The model now takes gmo
+from that measurement, so its load pole is gmo over the testbench's load, and the fit keeps that
+pole fixed. At 100 pF the model now settles 13 to 39 % faster than the core, worst at ss_cold,
+where the core goes from 80 ns at 20 pF to 186 ns at 100 pF and the model from 79 to 114 ns. The
+pole pair above the crossing moves with the load in the core, and the model's does not. The row
+is at 20 pF, and the 100 pF figure is only printed.
+
+Slow-mode slew of the model
+---------------------------
+The first model slewed at 73 % of its slew-rate parameter in slow mode, because OUT follows the
+dominant node scaled by the output stage's gain into the rated load, 0.73 at 0.27 mS and 10 kOhm.
+The input limit now sets the dominant node's slope to the slew rate over that gain.
+
+The long record needed a shunt
+------------------------------
+The model alone stopped on "timestep too small" at 10 ps in the long record's first run. With the
+1 TOhm shunt of the other benches (rshunt) every run completes.

@@ -108,10 +108,11 @@ on the way, with their figures, are in the design notes.
      - The model's fixed second pole gives a false settling-against-load record, because the
        load pole moves with the load capacitance and row model_settle compares at 20 pF only.
      - medium
-     - The model is not built yet. Its description in the pending list carries the rule: the
-       second pole is formed at OUT from the output transconductance and the real load, and
-       the model bench compares at a second, larger load as well.
-     - pending items model and meerkat:spec:model_settle
+     - The model's second pole is formed at OUT by its output transconductance, measured on
+       the core's open-loop output admittance, into the testbench's own load. The model bench
+       compares at 100 pF as well, where the model settles 13 to 39 % faster than the core,
+       because the core's pole pair above the crossing also moves with the load.
+     - row model_settle, and settle_error_100p_pct of the model bench (printed, not gated)
    * - C2
      - Bandwidth and phase margin gated only at mid-supply, where one pair may be off.
      - medium
@@ -164,8 +165,9 @@ on the way, with their figures, are in the design notes.
    * - R19
      - Two poles cannot follow the fast-mode settling; a doublet near 2 MHz.
      - high
-     - Not built: belongs to the model and its bench.
-     - pending items model and meerkat:spec:model_settle
+     - The model has the doublet, fitted with the poles above the crossing to the open-loop
+       response at each corner. Its node is VCN, the bottom-cascode gate bias (design notes).
+     - row model_settle at every corner; without the doublet the bench fails by 42 to 53 %
    * - R20
      - Extraction can push CI past 30 minutes.
      - medium
@@ -183,10 +185,11 @@ on the way, with their figures, are in the design notes.
    * - R22
      - Switching to slow mode while enabled kicks OUT by half a volt.
      - low
-     - None needed for the specification; the datasheet, not built yet, gives the kick.
-     - pending item datasheet
+     - None needed for the specification; the datasheet states that MODE changes in
+       power-down and gives the kick and its recovery at every corner.
+     - the datasheet's kick bench
    * - R23
      - Fast mode has little margin beyond the rated 20 pF.
      - low
-     - The datasheet, not built yet, gives the largest load for 45 degrees at every corner.
-     - pending item datasheet
+     - The datasheet gives the largest load for 45 degrees at every corner, in both modes.
+     - the datasheet's cload bench, and the model bench's 100 pF comparison

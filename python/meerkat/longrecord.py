@@ -52,7 +52,7 @@ rmode mode_drive mode 1k
 
 xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear rshunt=1e12
 
 .control
 pre_osdi {osdi}
@@ -77,15 +77,15 @@ def run_name(mode, swing, load):
     return f"{mode}_{swing:g}v_{load}p"
 
 
-def corner_runs(corner, folder, osdi):
-    """Simulate every mode, step and load at one corner; settling times in us, or None."""
+def corner_runs(source, corner, folder, osdi):
+    """Simulate every mode, step and load at one corner; settling times in s, or the failure."""
     runs = folder / corner
-    header = RUNS / corner / "header.spice"
-    card = RUNS / corner / "model_card.spice"
+    header = source / corner / "header.spice"
+    card = source / corner / "model_card.spice"
     for needed in (header, card):
         if not needed.is_file():
             raise BenchError(f"{needed} is missing: run make signoff first")
-    vdd = float(json.loads((RUNS / corner / "model_parameters.json").read_text())["vdd"])
+    vdd = float(json.loads((source / corner / "model_parameters.json").read_text())["vdd"])
 
     results = {}
     for mode in MODES:
@@ -120,13 +120,13 @@ def corner_runs(corner, folder, osdi):
     return results, vdd
 
 
-def slowest_corner():
+def slowest_corner(source):
     """The corner with the lowest fast-mode gain-bandwidth in the last model runs."""
     corners = {}
-    for path in sorted(RUNS.glob("*/model_parameters.json")):
+    for path in sorted(source.glob("*/model_parameters.json")):
         corners[path.parent.name] = json.loads(path.read_text())["parameters"]["gbw_fast"]
     if "tt" not in corners or len(corners) < 2:
-        raise BenchError(f"model parameters of tt and at least one other corner are missing under {RUNS}")
+        raise BenchError(f"model parameters of tt and at least one other corner are missing under {source}")
     return min(corners, key=corners.get)
 
 
@@ -172,15 +172,16 @@ def write_document(tables, notes):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meerkat.longrecord", description=__doc__)
     parser.add_argument("--osdi", default=str(ROOT / "build" / "model" / "meerkat_opamp.osdi"))
+    parser.add_argument("--runs", default=str(RUNS), help="the model bench's run folders, one a corner")
     args = parser.parse_args(argv)
-    osdi = Path(args.osdi)
+    osdi, source = Path(args.osdi), Path(args.runs).resolve()
     try:
         if not osdi.is_file():
             raise BenchError(f"{osdi} is missing: run make model first")
-        corners = ["tt", slowest_corner()]
+        corners = ["tt", slowest_corner(source)]
         tables, notes, record = [], [], {}
         for corner in corners:
-            results, vdd = corner_runs(corner, OUTPUT, osdi.resolve())
+            results, vdd = corner_runs(source, corner, OUTPUT, osdi.resolve())
             rows = []
             for mode in MODES:
                 for swing in STEPS_V:

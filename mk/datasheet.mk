@@ -1,0 +1,14 @@
+# Datasheet: the figures that no row gates, on the extracted core at every corner, then
+# doc/datasheet.md and its plots from these runs, the last make signoff and the long record
+
+DATASHEET_BENCHES := supply noise rejection cload kick steps swingload
+
+.PHONY: datasheet datasheet-runs
+datasheet-runs: venv layout
+	mkdir -p build/datasheet
+	for bench in $(DATASHEET_BENCHES); do \
+		signoff sim signoff/extra/datasheet.toml $$bench > build/datasheet/$$bench.txt || exit 1; \
+	done
+
+datasheet: datasheet-runs long-record
+	PYTHONPATH=python $(PYTHON) -m meerkat.datasheet
