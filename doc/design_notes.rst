@@ -348,3 +348,14 @@ The long record needed a shunt
 ------------------------------
 The model alone stopped on "timestep too small" at 10 ps in the long record's first run. With the
 1 TOhm shunt of the other benches (rshunt) every run completes.
+
+Datasheet benches
+=================
+
+Each datasheet bench was broken once in a scratch copy before its figures were used. One of them
+passed when it should not have: with MODE held high, the first kick bench exited normally and
+printed a kick of 0.01 mV, because it timed its window from the drive's schedule rather than from
+MODE itself. It now times the change from the measured MODE crossings, so a missing edge stops the
+run. The noise bench was also checked for the rppd resistors, which .noise can leave silent: on the
+extracted core at tt every rppd piece contributes thermal and 1/f noise, 15 to 24 nV rms each
+from 100 Hz to 100 kHz against 11.4 uV in all, so they are negligible here.

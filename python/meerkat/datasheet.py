@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -93,11 +94,20 @@ def run_name():
 
 
 def verdict(run):
+    """The run's verdict, once every source file that it read still matches this checkout."""
     path = SIGNOFF / run / "report.json"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing: run make signoff first")
     report = json.loads(path.read_text())
-    return report.get("verdict", "no verdict recorded")
+    for name, digest in report.get("inputs", {}).items():
+        if name.startswith("build/"):
+            continue
+        source = ROOT / name
+        if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+            raise DatasheetError(f"{name} changed since the last run of {run}: run make signoff again")
+    if "verdict" not in report:
+        raise DatasheetError(f"{path} holds no verdict")
+    return "SIGNOFF " + report["verdict"]
 
 
 def number(value, digits=3):
@@ -234,7 +244,7 @@ def plot_long_record(plt, record):
         axis.set_xlabel("load capacitance (pF)")
         axis.set_title(f"{mode} mode")
     axes[0].set_ylabel("0.1 % settling (us)")
-    axes[0].legend()
+    axes[0].legend(fontsize=6, ncol=2, loc="upper left")
     fig.suptitle("Large-step settling against load (model)")
     return save(fig, "long_record.png")
 
@@ -277,8 +287,13 @@ def build():
             raise DatasheetError(f"row {name} is not in the values of the last runs")
         values = {item["where"]: float(item["value"]) for item in found}
         bound = " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
-        cells = [number(values[corner]) if corner in values else "" for corner in CORNERS]
-        others = [where for where in values if where not in CORNERS]
+        cells = []
+        for corner in CORNERS:
+            # mismatch rows are judged on their statistic, named after the corner
+            matches = [where for where in values if where == corner or where.startswith(corner + ",")]
+            cells.append(", ".join(number(values[where]) + ("" if where == corner else f" ({where.split(', ', 1)[1]})")
+                                   for where in matches))
+        others = [where for where in values if where.split(",")[0] not in CORNERS]
         note = ", ".join(f"{where} {number(values[where])}" for where in others)
         judged = [v for w, v in values.items()]
         if "min" in spec and "max" in spec:
@@ -393,8 +408,9 @@ def build():
         "",
         table(["Source", "Run"], [[key, value] for key, value in SOURCES.items()]),
         "",
-        f"The runs were made from commit {checkout}. The last sign-off of signoff/meerkat.toml ended",
-        f"`{sign_off}`, and that of signoff/meerkat_core.toml ended `{core_verdict}`.",
+        f"Every source file that the last sign-off read is the same as in commit {checkout}. That sign-off",
+        f"of signoff/meerkat.toml ended `{sign_off}`, and that of signoff/meerkat_core.toml ended",
+        f"`{core_verdict}`.",
         "",
         "## Pins",
         "",
@@ -426,7 +442,10 @@ def build():
         "## Further figures",
         "",
         "No row gates these. Input noise is an estimate from the small-signal .noise analysis with the",
-        "kit's noise models, the rppd resistors included. CMRR and PSRR are read on the follower at VDD/2.",
+        "kit's noise models, the rppd resistors included, referred to the input of the follower. It holds",
+        "the two 1 kOhm resistors of the testbench's inputs, about 5.8 nV/rtHz together. CMRR and PSRR are",
+        "read on the follower at VDD/2. The CMRR is that of the matched core: mismatch sets the real figure,",
+        "and these runs draw no mismatch sample.",
         "",
         table(["Figure", "Unit"] + corner_header + ["Source"], extra),
         "",

@@ -36,9 +36,46 @@ compares with the simulated operating point. The whole amplifier is drawn as one
 
 ![Drawn core](doc/layout.png)
 
-`doc/layout.png` is made from the GDS by `make layout-plot`. The input pairs sit in the left column
+The figures of every block's signals at every corner, the curves and the model's parameters are in the
+datasheet, [doc/datasheet.md](doc/datasheet.md). `doc/layout.png` is made from the GDS by `make layout-plot`. The input pairs sit in the left column
 between the two bands of the summing stage, the bias block in the right column under the four
 capacitors, and the output devices in the bands above and below it.
+
+## How the circuit works
+
+The input stage has an nMOS and a pMOS pair side by side, so the common mode can run from rail to
+rail. A single tail current of 32 uA in fast mode (3.2 uA in slow mode) feeds the pMOS pair. As the
+common mode rises towards VDD, a current switch with its gate at VSW takes the tail away from the
+pMOS pair and mirrors it into the nMOS tail, so only one pair conducts at either end and both share
+the current in the middle. The total input gm then moves by 10 to 20 % over the whole range
+instead of doubling in the middle. The nMOS pair is sized for close to the pMOS pair's gm at the
+same current, and the switch sits far enough from the rail that the pMOS pair still has headroom
+when it hands over.
+
+The summing stage is a folded cascode. Both pairs fold their signal currents into the top and
+bottom cascode branches, whose outputs GP and GN drive the output devices directly. The bottom
+branch ends in a mirror that turns the two halves into one output, and the cascodes are long and
+run below moderate inversion, so the stage gives most of the open-loop gain.
+The cascode gates come from VCP and VCN, which the bias block makes as a diode plus an rppd level
+shift, so each cascode keeps about 0.3 V across its source device.
+
+The output stage is a Monticelli class-AB stage. A floating pair of control transistors, a pMOS
+and an nMOS between GP and GN, holds the gate-to-gate voltage of the two output devices so that
+their product of currents stays about constant. Replicas of an output device and a control device
+in the bias block set the control gates (VABP and VABN), so the quiescent current of the output
+devices, about 300 uA in fast mode, tracks process and temperature, and neither side shuts off
+completely when the other sources the full load. In slow mode three quarters of each output device
+is parked. The loop is compensated by 2.8 pF Miller capacitors from OUT to the cascode sources (NP
+and PP), which split the poles without the feed-forward zero of a plain Miller capacitor. Slow
+mode adds plain Miller capacitors at GP and GN.
+
+The bias block takes the 5 uA into IBIAS through a root diode and mirrors it into every reference:
+the tail, the switch level, the cascode levels, the class-AB replicas and the summing stage's
+current sources. In slow mode the scaled root switches to a diode ten times wider, so the legs
+that it feeds run at a tenth of their fast-mode current. When EN is low, IBIAS is disconnected and every bias node is clamped to the rail that
+turns its devices off (GP, VCP and the pMOS gates to VDD, GN, VCN and the nMOS gates to VSS), and
+OUT is left to its load. When EN rises, VCN and VABN come up ahead of VABP, so the output stage
+wakes balanced, and the follower settles inside 2 us.
 
 ## Pins
 
@@ -54,15 +91,16 @@ capacitors, and the output devices in the bands above and below it.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a fresh
-clone of commit 47b3feb (`signoff run -j 8` on both configurations, 27 minutes of wall time on
-8 cores). The per-corner values are in `build/signoff/meerkat/spec/values.csv` and
-`build/signoff/meerkat_core/spec/values.csv` after a run. The corners are tt (3.3 V, 27 C), ss_cold
-(2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and fast corners with the
-matching resistor and capacitor corners. Offset is the 3-sigma spread of 100 mismatch samples at tt.
-`signoff/meerkat.toml` ends SIGNOFF OPEN, with only the model row open, and `signoff/meerkat_core.toml`
-ends SIGNOFF PASS. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
+clone of commit @COMMIT@ (`signoff run -j 8` on both configurations, @MINUTES@ minutes of wall time on 8 cores).
+Both configurations end SIGNOFF PASS, and all three planted faults are caught. The table gives the
+worst corner of each row. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the
+figures that no row gates (slow-mode crossing, slew, settling, noise, CMRR, PSRR, load capacitance,
+quiescent current at every corner) and the curves, each marked with its source and run. The corners
+are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow
+and fast corners with the matching resistor and capacitor corners. Offset is the 3-sigma spread of 100
+mismatch samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
 
-| Row | Limit | Worst figure (extracted) | Margin | Status |
+| Row | Limit | Worst figure | Margin | Status |
 |---|---|---|---|---|
 | Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.022 mV | 1.98 mV | met |
 | Follower error at the sample instant (function) | at most 2 mV | 0.34 mV at ff_hot | 1.66 mV | met |
@@ -80,19 +118,22 @@ ends SIGNOFF PASS. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.ar
 | Input offset, slow mode, 3 sigma | within 6 mV | 4.97 mV | 1.03 mV | met |
 | Quiescent current, fast mode, tt | at most 700 uA | 461 uA | 239 uA | met |
 | Quiescent current, slow mode, tt | at most 60 uA | 42.7 uA | 17.3 uA | met |
+| Model against the extracted core, 0.1 % settling of a 10 mV step, fast mode | at most 15 % | 10.5 % at ss_hot | 4.5 % | met |
 | Power-down current, ff_hot (stretch) | at most 50 nA | 20.2 nA | 29.8 nA | met |
 | Input gm deviation, fast mode (stretch) | at most 10 % | 14.7 % at ff_hot | -4.7 % | missed |
 | Input gm deviation, slow mode (stretch) | at most 10 % | 19.6 % at ff_hot | -9.6 % | missed |
-| Model against transistors, settling time | at most 15 % | no model yet | | pending |
 
 Gain is taken at mid-supply. Crossing and margins are the worst over the follower at 0.3 V, VDD/2 and
 VDD - 0.3 V, and the phase margin is the worst over every 0 dB crossing. The same run's loop bench
 prints gain margins of 11.6 to 12.5 dB in fast mode and 14.5 to 17.7 dB in slow mode over the
 corners. Its wakeup bench prints an output dip after EN of 145 to 186 mV and a peak supply current
-of 0.63 to 1.22 mA. Both planted faults were caught in that run: the VCP clamp on the wrong enable
-polarity fails row wake_fast, and the open MODE leg fails LVS. The open items, with their reasons, are
-in `signoff/pending`, and the failures met on the way are in [doc/design_notes.rst](doc/design_notes.rst),
-including the crossed corners that `make crossed` runs outside CI.
+of 0.63 to 1.22 mA. The model row compares the Verilog-A model, with the parameters that its bench
+takes from the extracted core at the corner, against that core. The faults caught in that run are
+the VCP clamp on the wrong enable polarity (fails wake_fast), the cascode compensation capacitors
+drawn at half their length (fails pm_fast) and an open MODE leg in the layout (fails LVS). The two
+stretch rows that are missed stay in `signoff/pending` with their best figures, and the failures met
+on the way are in [doc/design_notes.rst](doc/design_notes.rst), including the crossed corners that
+`make crossed` runs outside CI.
 
 ## Getting started
 
@@ -104,6 +145,7 @@ The project needs these tools on the machine:
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - KLayout with the kit's PCells, which draws the core, and Magic and netgen, which `signoff` runs for
   extraction and LVS.
+- OpenVAF, which compiles the Verilog-A model for ngspice.
 - Python 3.11 with `venv`. The Makefile installs numpy, scipy, matplotlib and pytest into `.venv`.
 
 Two commands do all the set-up:
@@ -121,6 +163,9 @@ make size MODE=fast       # device-by-device sizing report against the tables (a
 make layout               # the drawn core, build/gds/meerkat_opamp.gds
 make layout-plot          # doc/layout.png from the GDS
 make crossed              # loop, wakeup, swing and function benches at the crossed corners, outside CI
+make model                # the Verilog-A model, compiled by OpenVAF into build/model/
+make long-record          # after make signoff: the model's large-step settling against load, doc/long_record.rst
+make datasheet            # after make signoff: the datasheet benches, the long record, doc/datasheet.md and its plots
 signoff sim signoff/meerkat.toml function --corner tt    # one bench at one corner while designing
 signoff extract signoff/meerkat_core.toml                # LVS of the drawn core alone, in seconds
 ```
@@ -131,11 +176,9 @@ signoff extract signoff/meerkat_core.toml                # LVS of the drawn core
 |---|---|
 | `spice/` | The five blocks and the top cell `meerkat_opamp`, one subcircuit a file |
 | `layout/` | `meerkat_opamp.py`, the KLayout script that draws the core block by block, and the plot script |
-| `bench/` | Testbenches, plain ngspice decks: function, loop, wakeup, swing, offset, supply, gm |
-| `python/meerkat/` | Raw-file reader, loop and settling measurements, worst-case picks, bench post steps, gm/ID tables, design equations and the sizing report |
+| `bench/` | Testbenches, plain ngspice decks: function, loop, wakeup, swing, offset, supply, gm; `model/` holds the decks of the model bench and `datasheet/` those of the datasheet |
+| `model/` | `meerkat_opamp.va`, the Verilog-A model with the macro's pins |
+| `python/meerkat/` | Raw-file reader, loop and settling measurements, worst-case picks, bench post steps, the model bench and its fit, the long record, the datasheet generator, gm/ID tables, design equations and the sizing report |
 | `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/`, the planted faults in `tests/faults/` |
-| `signoff/` | `meerkat.toml` (every row, on the extracted core), `meerkat_core.toml` (the drawn checks), the locked limits copied as `*.limits.toml`, `pending`, and the crossed corners in `extra/` |
-| `doc/` | Design review table, design notes and the layout plot |
-
-Not built yet, and listed in `signoff/pending`: the Verilog-A model and its bench, the datasheet, and the
-planted circuit fault that moves a figure of the model.
+| `signoff/` | `meerkat.toml` (every row, on the extracted core), `meerkat_core.toml` (the drawn checks), the locked limits copied as `*.limits.toml`, `pending`, and in `extra/` the crossed corners and the datasheet benches |
+| `doc/` | The datasheet and its plots, the long record, the design review table, the design notes and the layout plot |
