@@ -17,7 +17,7 @@ model (the Verilog-A model), or long record (the model alone over loads).
 | model | the Verilog-A model, with the parameters that the model bench of `make signoff` took at the corner |
 | long record | `make long-record`, the Verilog-A model alone (doc/long_record.rst) |
 
-Every source file that the last sign-off read is the same as in commit 33836b0. That sign-off
+Every source file that the last sign-off read is the same as in commit 3f86f08 with uncommitted changes. That sign-off
 of signoff/meerkat.toml ended `SIGNOFF PASS`, and that of signoff/meerkat_core.toml ended
 `SIGNOFF PASS`.
 
@@ -127,13 +127,23 @@ charge with the cascode sources. As a follower at VDD/2 with 20 pF and 10 kOhm (
 
 ![Loop gain](open_loop.png)
 
+Follower loop gain at tt, extracted, from the loop bench of `make signoff`.
+
 ![Small step](step_small.png)
+
+10 mV follower steps at tt, extracted, from the steps bench of `make datasheet`.
 
 ![Large step](step_large.png)
 
+1.5 V follower steps at tt, extracted and model, from the model bench of `make signoff`.
+
 ![Output swing](swing_load.png)
 
+Output swing against load current at tt, extracted, from the swingload bench of `make datasheet`.
+
 ![Offset](offset_histogram.png)
+
+Offset of the mismatch samples at tt, extracted, from the offset bench of `make signoff`.
 
 ## Model
 
@@ -188,6 +198,8 @@ The long record (doc/long_record.rst) runs the model alone on 1 V and 2 V steps 
 200 pF at tt and ss_hot.
 
 ![Long record](long_record.png)
+
+Large-step settling against load, model, from `make long-record`.
 
 ## Layout
 
