@@ -17,7 +17,7 @@ model (the Verilog-A model), or long record (the model alone over loads).
 | model | the Verilog-A model, with the parameters that the model bench of `make signoff` took at the corner |
 | long record | `make long-record`, the Verilog-A model alone (doc/long_record.rst) |
 
-Every source file that the last sign-off read is the same as in commit 3f86f08 with uncommitted changes. That sign-off
+Every source file that the last sign-off read is the same as in commit 0d39ced. That sign-off
 of signoff/meerkat.toml ended `SIGNOFF PASS`, and that of signoff/meerkat_core.toml ended
 `SIGNOFF PASS`.
 
