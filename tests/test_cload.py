@@ -6,6 +6,7 @@ from scipy.optimize import brentq
 
 from meerkat.cload import LOADS_PF, largest_load, main
 from meerkat.errors import MeasurementError
+from test_post import write_raw
 
 FREQUENCY = np.logspace(0, 9, 901)
 
@@ -30,30 +31,11 @@ def exact_margin(a0, first_hz, output_pole_hz_pf, load_pf):
     return 180 - math.degrees(math.atan(unity / first_hz) + math.atan(unity / second))
 
 
-def write_raw(path, gain, frequency=FREQUENCY):
-    header = (
-        "Title: * test loop\n"
-        "Date: today\n"
-        "Plotname: AC Analysis\n"
-        "Flags: complex\n"
-        "No. Variables: 2\n"
-        f"No. Points: {len(frequency)}\n"
-        "Variables:\n"
-        "\t0\tfrequency\tfrequency grid=3\n"
-        "\t1\tloop_gain\tnotype\n"
-        "Binary:\n"
-    )
-    table = np.empty((len(frequency), 4))
-    table[:, 0], table[:, 1] = frequency, 0
-    table[:, 2], table[:, 3] = gain.real, gain.imag
-    path.write_bytes(header.encode() + table.astype("<f8").tobytes())
-
-
 def write_folder(folder, loops_by_mode):
     for mode, loops in loops_by_mode.items():
         for place, loop in loops.items():
             for load in LOADS_PF:
-                write_raw(folder / f"cload_{mode}_{place}_{load}p.raw", two_pole(*loop, load))
+                write_raw(folder / f"cload_{mode}_{place}_{load}p.raw", two_pole(*loop, load), FREQUENCY)
 
 
 def printed(text):
@@ -102,7 +84,7 @@ def test_folder_from_environment(folder, capsys, monkeypatch):
 
 def test_margin_lost_at_smallest_load(folder, capsys):
     for load in LOADS_PF:
-        write_raw(folder / f"cload_fast_mid_{load}p.raw", two_pole(3e4, 300.0, 5e6 * 20, load))
+        write_raw(folder / f"cload_fast_mid_{load}p.raw", two_pole(3e4, 300.0, 5e6 * 20, load), FREQUENCY)
     assert main([str(folder)]) == 0
     out, err = capsys.readouterr()
     assert set(printed(out)) == {"cmax_45_slow_pf", "cmax_45_slow_held"}
@@ -110,7 +92,7 @@ def test_margin_lost_at_smallest_load(folder, capsys):
 
 
 def test_loop_that_never_crosses(folder, capsys):
-    write_raw(folder / "cload_slow_low_300p.raw", two_pole(0.5, 30.0, 5e8, 300))
+    write_raw(folder / "cload_slow_low_300p.raw", two_pole(0.5, 30.0, 5e8, 300), FREQUENCY)
     assert main([str(folder)]) == 0
     out, err = capsys.readouterr()
     assert set(printed(out)) == {"cmax_45_fast_pf", "cmax_45_fast_held"}

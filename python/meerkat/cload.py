@@ -6,9 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from .errors import MeasurementError, RawFileError
+from .errors import MeasurementError
 from .loop import phase_margin
-from .post import COMMON_MODES, MODES, loop_gain
+from .post import COMMON_MODES, MODES, loop_gain, report
 
 # bench/datasheet/cload.sp writes one file for each of these loads, named in pF
 LOADS_PF = (20, 50, 100, 150, 200, 300, 500, 1000)
@@ -73,19 +73,7 @@ def main(argv=None):
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
-
-    try:
-        figures = cload_figures(Path(folder))
-    except RawFileError as error:
-        print(f"error: meerkat.cload: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if isinstance(value, MeasurementError):
-            print(f"meerkat.cload: {name} not measured: {value}", file=sys.stderr)
-    for name, value in figures.items():
-        if not isinstance(value, MeasurementError):
-            print(f"{name} = {value:.6g}")
-    return 0
+    return report("meerkat.cload", cload_figures, Path(folder))
 
 
 if __name__ == "__main__":

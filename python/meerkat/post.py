@@ -124,18 +124,25 @@ def main(argv=None):
     if not folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
 
-    # A missing or garbled raw file voids the run. A figure that can't be measured on a good
-    # file is left out with its reason, so signoff reports that row as giving no value.
+    return report(f"meerkat.post {args.bench}", BENCHES[args.bench], Path(folder))
+
+
+def report(program, take_figures, folder):
+    """Print the figures that take_figures(folder) gives; the exit status of a post step.
+
+    A missing or garbled raw file voids the run. A figure that can't be measured on a good
+    file is left out with its reason, so signoff reports that row as giving no value.
+    """
     try:
-        figures = BENCHES[args.bench](Path(folder))
+        figures = take_figures(folder)
     except RawFileError as error:
-        print(f"error: meerkat.post {args.bench}: {error}", file=sys.stderr)
+        print(f"error: {program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if isinstance(value, MeasurementError):
-            print(f"meerkat.post {args.bench}: {name} not measured: {value}", file=sys.stderr)
+            print(f"{program}: {name} not measured: {value}", file=sys.stderr)
         elif not math.isfinite(value):
-            print(f"error: meerkat.post {args.bench}: {name} is {value}", file=sys.stderr)
+            print(f"error: {program}: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures.items():
         if not isinstance(value, MeasurementError):
