@@ -40,6 +40,9 @@ SLEW_BAND = 1.5e-3
 # the output transconductance is read this far below the crossing
 GMO_READ = 0.1
 
+# step.sp's IBIAS mirror: 5 uA in its reference branch and 5 uA into IBIAS
+MIRROR = 10e-6
+
 # model-only settings that no run here measures
 FIXED = {"rload_fit": RLOAD, "tau_on": 300e-9, "ipd": 20e-9}
 
@@ -104,9 +107,9 @@ def macro_parameters(folder, vdd):
 
         headroom = {}
         for side in ("high", "low"):
-            data = read_raw(folder / f"limit_{mode}_{side}.raw")
-            level = float(data["v(out)"].real[0])
-            headroom[side] = float(data["v(vdd)"].real[0]) - level if side == "high" else level
+            level = float(vector(folder / f"limit_{mode}_{side}.raw", "v(out)")[1].real[0])
+            supply = float(vector(folder / f"limit_{mode}_{side}.raw", "v(vdd)")[1].real[0])
+            headroom[side] = supply - level if side == "high" else level
 
         parameters.update({
             f"a0_{mode}": loop["a0"], f"gbw_{mode}": loop["gbw"], f"gmo_{mode}": gmo,
@@ -121,8 +124,9 @@ def macro_parameters(folder, vdd):
             f"fit_rms_{mode}_deg": loop["rms_deg"],
         })
 
+    # the bench's supply also feeds the IBIAS mirror, whose current the model's own pin draws
     t, supply = vector(folder / "step_20p.raw", "i(supply)")
-    parameters["iq_fast"] = float(np.mean(supply.real[t < STEP_AT]))
+    parameters["iq_fast"] = float(np.mean(supply.real[t < STEP_AT])) - MIRROR
     return parameters, record
 
 
