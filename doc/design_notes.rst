@@ -316,9 +316,9 @@ fail: the model's doublet was set to zero spacing in a scratch copy of the bench
 The first fit missed at ss_hot
 ------------------------------
 The first fit had a dominant pole, the doublet and two real poles above the crossing, over the
-sweep up to twice the crossing. It left 0.12 to 0.15 degrees rms of phase error, as much as the
+sweep up to twice the crossing. It left 0.12 to 0.18 degrees rms of phase error, a third of the
 doublet's own phase bump of about 0.5 degrees, because two real poles can't follow the pole pair
-near 45 to 60 MHz that sets the fast-mode gain margin. The doublet came out wrong: the model
+near 45 to 60 MHz that sets the fast-mode gain margin. The doublet came out wrong, and the model
 settled within 2.3 % of the core at tt but 17.4 % faster at ss_hot, and row model_settle failed.
 With a pole pair, a pole with its zero and the doublet, the fit leaves 0.005 to 0.011 degrees rms,
 and the errors became 3.5 % (tt), 2.2 % (ss_cold), 10.5 % (ss_hot) and 4.1 % (ff_hot). At ss_hot
