@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meerkat.errors import MeasurementError
-from meerkat.settle import settling_time
+from meerkat.settle import edges, settling_time
 
 TAU = 1e-6
 T0 = 2e-6
@@ -49,3 +49,13 @@ def test_t0_outside_the_record_raises(t0):
     t, y = step_response()
     with pytest.raises(MeasurementError, match="outside the record"):
         settling_time(t, y, t0, 1e-3)
+
+
+def test_edges_keep_the_fall_inside_the_falling_part():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    (t_rise, y_rise), (t_fall, y_fall) = edges(t, y, 2.5)
+    assert list(t_rise) == [0.0, 1.0, 2.0]
+    assert list(t_fall) == [2.0, 3.0, 4.0] and list(y_fall) == [1.0, 0.0, 0.0]
+    with pytest.raises(MeasurementError):
+        edges(t, y, 9.0)

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import hashlib
 import json
 import math
@@ -49,6 +50,7 @@ def figures_of(log):
     return found
 
 
+@functools.lru_cache(maxsize=None)
 def bench_figures(run, bench, corner, logs=("run.log", "post.log", "command.log")):
     folder = SIGNOFF / run / "spec" / bench / corner
     if not folder.is_dir():

@@ -13,7 +13,7 @@ from pathlib import Path
 from .errors import MeasurementError, RawFileError
 from .modelbench import BenchError, run_deck
 from .raw import read_raw
-from .settle import settling_time
+from .settle import edges, settling_time
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "signoff" / "meerkat" / "spec" / "model"
@@ -35,7 +35,7 @@ TIMING = {
 DECK = """meerkat_opamp model, follower large steps against load capacitance
 .include {header}
 .include {card}
-.param cl=20p swing=1 speed=1
+.param cl=20p swing=1 speed={speed}
 
 vsup vdd 0 {{vdd}}
 vmid half 0 {{vdd/2}}
@@ -99,8 +99,7 @@ def corner_runs(source, corner, folder, osdi):
                                          stop=timing["stop"], step=timing["step"], name=name))
         deck = DECK.format(header=header, card=card, osdi=osdi, rise=timing["rise"],
                            rise_end=timing["rise"] + 10e-9, fall=timing["fall"],
-                           fall_end=timing["fall"] + 10e-9, runs="".join(blocks))
-        deck = deck.replace(".param cl=20p swing=1 speed=1", f".param cl=20p swing=1 speed={int(mode == 'fast')}")
+                           fall_end=timing["fall"] + 10e-9, speed=int(mode == "fast"), runs="".join(blocks))
         run_deck(runs, mode, deck, [f"{name}.raw" for name in names])
 
         for swing in STEPS_V:
@@ -108,12 +107,11 @@ def corner_runs(source, corner, folder, osdi):
                 data = read_raw(runs / f"{run_name(mode, swing, load)}.raw")
                 t, out = data.scale.real, data["v(out)"].real
                 high, low = vdd / 2 + swing / 2, vdd / 2 - swing / 2
-                split = t < timing["fall"]
-                band = BAND * swing
+                rising, falling = edges(t, out, timing["fall"])
                 times = []
-                for part, start, final in ((split, timing["rise"], high), (~split, timing["fall"], low)):
+                for part, start, final in ((rising, timing["rise"], high), (falling, timing["fall"], low)):
                     try:
-                        times.append(settling_time(t[part], out[part], start, band, final=final))
+                        times.append(settling_time(*part, start, BAND * swing, final=final))
                     except MeasurementError as error:
                         times.append(str(error))
                 results[mode, swing, load] = times

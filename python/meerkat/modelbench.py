@@ -17,7 +17,7 @@ from .errors import MeasurementError, RawFileError
 from .fit import fit_loop, follower_error, output_transconductance, slew_rate
 from .loop import phase_margin, unity_gain_frequency
 from .raw import read_raw
-from .settle import settling_time
+from .settle import edges, settling_time
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "bench" / "model"
@@ -102,8 +102,9 @@ def macro_parameters(folder, vdd):
         rise, fall = SLEW_TIMES[mode]
         t, out = vector(folder / f"slew_{mode}.raw", "v(out)")
         low, high = vdd / 2 - SLEW_SWING / 2, vdd / 2 + SLEW_SWING / 2
-        up = slew_rate(t[t < fall], out[t < fall].real, low, high)
-        down = -slew_rate(t[t >= fall], out[t >= fall].real, high, low)
+        rising, falling = edges(t, out.real, fall)
+        up = slew_rate(*rising, low, high)
+        down = -slew_rate(*falling, high, low)
 
         headroom = {}
         for side in ("high", "low"):
@@ -156,10 +157,10 @@ def slew_settling(path, mode, vdd):
     t, out = data.scale.real, data["v(out)"].real
     rise, fall = SLEW_TIMES[mode]
     low, high = vdd / 2 - SLEW_SWING / 2, vdd / 2 + SLEW_SWING / 2
-    split = int(np.searchsorted(t, fall))
+    rising, falling = edges(t, out, fall)
     return max(
-        settling_time(t[:split], out[:split], rise, SLEW_BAND, final=high),
-        settling_time(t[split - 1:], out[split - 1:], fall, SLEW_BAND, final=low),
+        settling_time(*rising, rise, SLEW_BAND, final=high),
+        settling_time(*falling, fall, SLEW_BAND, final=low),
     )
 
 

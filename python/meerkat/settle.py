@@ -38,3 +38,16 @@ def settling_time(t, y, t0, band, final=None):
     fraction = (y[last] - edge) / (y[last] - y[last + 1])
     crossing = t[last] + fraction * (t[last + 1] - t[last])
     return float(max(crossing - t0, 0.0))
+
+
+def edges(t, y, fall):
+    """The rising and the falling part of a record whose input falls at fall.
+
+    The falling part starts at the last sample before fall, so fall lies inside it.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    split = int(np.searchsorted(t, fall))
+    if not 1 <= split < t.size:
+        raise MeasurementError(f"fall at {fall:g} s is outside the record ({t[0]:g} to {t[-1]:g} s)")
+    return (t[:split], y[:split]), (t[split - 1:], y[split - 1:])
