@@ -91,7 +91,7 @@ wakes balanced, and the follower settles inside 2 us.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a fresh
-clone of commit 6c0ea91 with an empty HOME, which took 20 minutes of wall time on 8 cores, most of it
+clone of commit 31c4127 with an empty HOME, which took 24 minutes of wall time on 8 cores, most of it
 `signoff run -j 8` on both configurations.
 Both configurations end SIGNOFF PASS, and all three planted faults are caught. The table gives the
 worst corner of each row. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the
