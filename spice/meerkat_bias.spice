@@ -74,7 +74,9 @@ XMB1 ABNFAST ABN1 VSS VSS sg13_hv_nmos w=1.5u l=1u
 XMB2 ABNFAST MODE ABN1 VSS sg13_hv_nmos w=2u l=0.45u
 XMB3 VABN VABN ABN1 VSS sg13_hv_nmos w=0.5u l=4u
 XMB5 VABN ABNCTRL ABN1 VSS sg13_hv_nmos w=4u l=1u
+* transmission gate, because at 2.7 V and -40 C an nMOS alone is below threshold at VABN
 XMB6 ABNCTRL MODE VABN VSS sg13_hv_nmos w=1u l=0.45u
+XMB8 ABNCTRL MODEB VABN VDD sg13_hv_pmos w=2u l=0.45u
 XMB7 ABNCTRL MODEB ABN1 VSS sg13_hv_nmos w=1u l=0.45u
 * Fed from the scaled root rather than from VBPS, so that VABN rises ahead of VABP after EN
 * and the class-AB control can't turn both output devices on.

@@ -12,10 +12,11 @@ XM2 PM INN PT PT sg13_hv_pmos w=240u l=1u ng=24
 * current switch: takes the tail once the common mode nears VSW
 XM3 SWD VSW PT PT sg13_hv_pmos w=60u l=1u ng=6
 
-* switch mirror: n tail and an In/4 branch for the top adders
-XM4 SWD SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
-XM5 NT SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
-XM6 VBPA SWD VSS VSS sg13_hv_nmos w=10u l=2u
+* Switch mirror at 0.8, about the p pair's gm over the n pair's at the same current, so the
+* n-only range gives the same gm as the p-only one; XM6 keeps the adders at In/4.
+XM4 SWD SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=5
+XM5 NT SWD VSS VSS sg13_hv_nmos w=32u l=2u ng=4
+XM6 VBPA SWD VSS VSS sg13_hv_nmos w=8u l=2u
 
 * n pair at gm/ID 20, close to the p pair's gm at full tail
 XM7 NP INP NT VSS sg13_hv_nmos w=90u l=1u ng=9

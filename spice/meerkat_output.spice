@@ -11,6 +11,7 @@ XM0 GN VABP GP GP sg13_hv_pmos w=10u l=1u
 XM1 GP VABN GN VSS sg13_hv_nmos w=0.5u l=4u
 XM12 GP VABNF GN VSS sg13_hv_nmos w=4u l=1u
 XM13 VABNF MODE VABN VSS sg13_hv_nmos w=1u l=0.45u
+XM15 VABNF MODEB VABN VDD sg13_hv_pmos w=2u l=0.45u
 XM14 VABNF MODEB GN VSS sg13_hv_nmos w=1u l=0.45u
 
 * output devices, 300 uA at rest in fast mode, gm/ID about 12; the nMOS is long because
