@@ -31,9 +31,10 @@ XMP2 PSLOW MODE VBPT VDD sg13_hv_pmos w=2u l=0.45u
 XMN0 VBNS VBPT VDD VDD sg13_hv_pmos w=32u l=2u ng=4
 XMN1 VBNS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
 
-* VBPS leg, 16 uA, diode at the top sources' density (0.125 uA/um)
+* VBPS leg, 16 uA, diode at the top sources' density (0.125 uA/um), degenerated like them
 XMS0 VBPS VBNS VSS VSS sg13_hv_nmos w=24u l=2u ng=2
-XMS1 VBPS VBPS VDD VDD sg13_hv_pmos w=128u l=2u ng=16
+XMS1 VBPS VBPS SBPS VDD sg13_hv_pmos w=128u l=2u ng=16
+XRS1 VDD SBPS VSS rppd w=2u l=28.75u
 
 * switch reference: two pMOS drops below VDD, mode independent
 XMW1 SWREF SWREF VDD VDD sg13_hv_pmos w=16u l=2u ng=2
@@ -48,16 +49,24 @@ XMC0 VCP VCP RCP VDD sg13_hv_pmos w=12u l=1u ng=2
 XMC1 CPSLOW VCP RCP VDD sg13_hv_pmos w=108u l=1u ng=12
 XMC2 CPSLOW MODE VCP VDD sg13_hv_pmos w=2u l=0.45u
 
-* VCN: the same from below, fed 2 uA from a small diode of its own. Fed from the switch
+* VCN: the same from below, fed from a small diode of its own. Fed from the switch
 * reference, it waited for the 1 uA that charges the switch gate and came up last after EN.
+* Fast mode adds 14 uA, so VCN sits behind an eighth of the resistance and the kick that
+* the summing nodes give it through the bottom cascodes dies out inside a small step's settling.
 XMD4 VCNREF VCNREF VDD VDD sg13_hv_pmos w=2u l=1u
 XMD0 VCN VCNREF VDD VDD sg13_hv_pmos w=4u l=1u
-XMD1 VCN VCN RCN VSS sg13_hv_nmos w=4.8u l=1u
-XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=43.2u l=1u ng=4
+XMD5 VCN DFAST VDD VDD sg13_hv_pmos w=28u l=1u ng=4
+XMD6 DFAST MODEB VCNREF VDD sg13_hv_pmos w=2u l=0.45u
+XMD7 DFAST MODE VDD VDD sg13_hv_pmos w=2u l=0.45u
+XMD1 VCN VCN RCN VSS sg13_hv_nmos w=38.4u l=1u ng=4
+XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=9.6u l=1u
 XMD3 CNSLOW MODEB VCN VSS sg13_hv_nmos w=2u l=0.45u
-XRCN1 RCN RCN1 VSS rppd w=0.5u l=240u
-XMCNR RCN1 MODEB VSS VSS sg13_hv_nmos w=2u l=0.45u
-XRCN0 RCN1 VSS VSS rppd w=0.5u l=48u
+
+* shift 0.33 V at 16 uA in fast mode, which leaves room for the bottom mirror's degeneration,
+* and 0.25 V at 2 uA in slow mode
+XRCN0 RCN RCN1 VSS rppd w=0.5u l=39.6u
+XMCNR RCN1 MODE VSS VSS sg13_hv_nmos w=8u l=0.45u
+XRCN1 RCN1 VSS VSS rppd w=0.5u l=204u
 
 * VABP stack: output-pMOS replica and control-pMOS replica in its own well; the replica
 * follows the part of the output device that is active in each mode
