@@ -229,20 +229,23 @@ def draw_input(layout):
         bus_to_trunk(x_nt, n_buses[y]["NT"])
     trunk(x_nt, n_buses[n_low]["NT"] - 0.36, n_buses[n_high]["NT"] + 0.36)
 
-    # switch mirror, XM5 XM4 XM4 XM5 then XM6
-    m_x, m_y = 44.0, 47.0
-    strips, gates = mos("nmosHV", m_x, m_y, 10, 2, 9)
-    m_strap = strap(gates, 2, m_y + 10, 1, x_swd)
+    # Switch mirror in two diffusions, XM5 XM5 XM4 XM4 XM4 and XM4 XM4 XM5 XM5 XM6, so XM4 and XM5
+    # share a centre. XM4's fifth finger has its drain strip to itself at the end of the first one.
+    m_x, m_y, m_width = 42.0, 47.0, 8
+    left_strips, left_gates = mos("nmosHV", m_x, m_y, m_width, 2, 5)
+    right_strips, right_gates = mos("nmosHV", m_x + 5 * 2.38 + 0.9, m_y, m_width, 2, 5)
+    strips, gates = left_strips + right_strips, left_gates + right_gates
+    m_strap = strap(gates, 2, m_y + m_width, 1, x_swd)
     draw.via(x_swd, m_strap, "Metal1", "Metal3")
-    for source in strips[0:9:2]:
+    for source in left_strips[0::2] + right_strips[0::2]:
         draw.box("Metal1", source - 0.08, 44.5, source + 0.08, m_y)
-    for drain in (strips[3], strips[5]):
-        draw.box("Metal1", drain - 0.08, m_y + 10, drain + 0.08, m_strap)
-    for drain in (strips[1], strips[7]):
+    for drain in (left_strips[3], left_strips[5], right_strips[1]):
+        draw.box("Metal1", drain - 0.08, m_y + m_width, drain + 0.08, m_strap)
+    for drain in (left_strips[1], right_strips[3]):
         strip_to_bus(drain, n_buses[n_low]["NT"])
-    bus(x_nt, strips[7] + 0.3, n_buses[n_low]["NT"])
-    strip_to_bus(strips[9], 52.0)
-    bus(strips[9] - 0.3, x_vbpa + 0.3, 52.0)
+    bus(x_nt, right_strips[3] + 0.3, n_buses[n_low]["NT"])
+    strip_to_bus(right_strips[5], 52.0)
+    bus(right_strips[5] - 0.3, x_vbpa + 0.3, 52.0)
     bus_to_trunk(x_vbpa, 52.0)
 
     # p pair, ABBA over BAAB with a PT dummy at each end, then two fingers of the switch XM3
