@@ -1100,18 +1100,31 @@ def draw_output(layout):
 
     # class-AB control nMOS with their switches, then the mode switches and clamp on GN
     bottom_devices = (
-        ("XM13", 1, 0.45, ("VABN", "MODE", "VABNF")),
-        ("XM14", 1, 0.45, ("VABNF", "MODEB", "GN")),
-        ("XM12", 4, 1, ("GN", "VABNF", "GP")),
-        ("XM1", 0.5, 4, ("GP", "VABN", "GN")),
-        ("XM11", 1, 0.45, ("GN", "ENB", "VSS")),
-        ("XM9", 1, 0.45, ("VSS", "MODEB", "GNFAST")),
-        ("XM8", 2, 0.45, ("GNFAST", "MODE", "GN")),
+        ("XM13", "nmosHV", 1, 0.45, ("VABN", "MODE", "VABNF")),
+        ("XM15", "pmosHV", 2, 0.45, ("VABN", "MODEB", "VABNF")),
+        ("XM14", "nmosHV", 1, 0.45, ("VABNF", "MODEB", "GN")),
+        ("XM12", "nmosHV", 4, 1, ("GN", "VABNF", "GP")),
+        ("XM1", "nmosHV", 0.5, 4, ("GP", "VABN", "GN")),
+        ("XM11", "nmosHV", 1, 0.45, ("GN", "ENB", "VSS")),
+        ("XM9", "nmosHV", 1, 0.45, ("VSS", "MODEB", "GNFAST")),
+        ("XM8", "nmosHV", 2, 0.45, ("GNFAST", "MODE", "GN")),
     )
     x = 90.0
-    for _, width, length, nets in bottom_devices:
-        device = bottom.single("nmosHV", width, length, x, nets)
+    for _, kind, width, length, nets in bottom_devices:
+        device = bottom.single(kind, width, length, x, nets)
         x = device["right"] + 1.5
+        if kind == "pmosHV":
+            # The pMOS half of the VABN transmission gate gets a well of its own, tied to a VDD
+            # pad that the top level joins to the bias block's well.
+            well_tap = (device["right"] + 0.6, bottom.base, device["right"] + 1.6, device["top"])
+            tap("ntap1", *well_tap)
+            well_right = well_tap[2] + 0.62
+            d.box("NWell", device["left"] - 0.62, bottom.base - 0.62, well_right, device["top"] + 0.62)
+            tap_x = (well_tap[0] + well_tap[2]) / 2
+            tap_y = (well_tap[1] + well_tap[3]) / 2
+            d.via(tap_x, tap_y, "Metal1", "Metal3")
+            d.label("Metal3", tap_x, tap_y, "VDD")
+            x = well_right + 0.62
 
     # output nMOS: XM3 on GN, one finger in four, between XM7 fingers on GNFAST
     slow_n = (2, 5, 10, 13)
@@ -1806,6 +1819,13 @@ def draw_top(layout):
         draw.via(column, bias_y, "Metal3", "Metal4")
         draw.via(column, band_y, "Metal3", "Metal4")
         draw.vwire("Metal4", column, min(bias_y, band_y), max(bias_y, band_y), RAIL)
+
+    # well of the output stage's XM15 up to the bias block's lowest VDD tie row
+    x, y = pad("output", "VDD")
+    tie_y = 53.42
+    draw.via(x, y, "Metal3", "Metal4")
+    draw.via(x, tie_y, "Metal1", "Metal4")
+    draw.vwire("Metal4", x, y, tie_y, SIGNAL)
 
     # pins
     for net in ("INP", "INN"):
