@@ -429,14 +429,22 @@ def draw_summing(layout):
     def strip_via(strip, y):
         d.via(strip, y, "Metal1", "Metal2")
 
+    def resistor(width, length, x, y):
+        """rppd lying along x, body from x to x + length over a bottom edge at y; returns the
+        centres of its two heads."""
+        d.pcell("rppd", {"w": "%gu" % width, "l": "%gu" % length, "b": "0"}, x, y + width, rotation=3)
+        return {"left": x - 0.28, "right": x + length + 0.28, "y": y + width / 2}
+
     def pad(x, y, name):
         half = pad_size / 2
         d.box("Metal3", x - half, y - half, x + half, y + half)
         d.label("Metal3", x, y, name)
 
-    # top band: pMOS, y 112 to 148
+    # Top band: pMOS, y 112 to 148. The top sources' own source nets TM and TP part the row at
+    # every change of device, so they are drawn AABBBBAA, which needs two gaps instead of four.
     top_base = 125.0
-    sources = row("pmosHV", "40u", "2u", "ABBAABBA", 5.0, top_base, True)
+    band_left = 3.2
+    sources = row("pmosHV", "40u", "2u", "AABBBBAA", band_left, top_base, False)
     active_top = sources[0]["top"]
 
     # The cascodes start 10 um below the sources, so their 30 um fingers end level with the
@@ -445,7 +453,7 @@ def draw_summing(layout):
     cascodes = row("pmosHV", "120u", "1u", "ABBA", sources[-1]["right"] + 1.0, cascode_base, False, 4)
 
     # VDD well tie under the rail
-    vdd_tap = (5.0, 146.2, cascodes[-1]["right"], 147.2)
+    vdd_tap = (band_left, 146.2, cascodes[-1]["right"], 147.2)
     tap("ntap1", *vdd_tap)
     d.hwire("Metal3", 2.5, 69.5, 147.0, 2.0)
     d.label("Metal3", 36.0, 147.0, "VDD")
@@ -456,14 +464,14 @@ def draw_summing(layout):
 
     # We add a second tie row under each group's gate strap, because LU.a allows at most
     # 20 um from any p+ active in the well to a tie.
-    low_tap = (5.0, 122.7, sources[-1]["right"], 123.7)
+    low_tap = (band_left, 122.7, sources[-1]["right"], 123.7)
     tap("ntap1", *low_tap)
     low_tap_y = (low_tap[1] + low_tap[3]) / 2
     gap_x = (sources[-1]["right"] + cascodes[0]["left"]) / 2
     cascode_tap = (gap_x - 0.3, cascode_base - 2.3, cascodes[-1]["right"], cascode_base - 1.3)
     tap("ntap1", *cascode_tap)
     cascode_tap_y = (cascode_tap[1] + cascode_tap[3]) / 2
-    d.vwire("Metal1", gap_x, cascode_tap_y, low_tap_y, 0.3)
+    d.vwire("Metal1", gap_x, cascode_tap_y, vdd_tap[1] + 0.5, 0.3)
     d.hwire("Metal1", sources[-1]["strips"][-1] - 0.2, gap_x + 0.15, low_tap_y, 0.4)
 
     # One well, stepped down under the cascodes. We put the step 1.4 um inside the end of
@@ -480,16 +488,35 @@ def draw_summing(layout):
     d.box("pSD", sources[0]["left"] - 0.18, top_base - 0.9, cascode_right + 0.18, active_top + 0.4)
     d.box("pSD", cascode_left - 0.18, cascode_base - 0.9, cascode_right + 0.18, top_base)
 
-    # top sources XM0 (A, drain NM) and XM1 (B, drain NP), ABBA
-    nm_y, np_y, lp_y, gp_y = 127.0, 128.0, 129.0, 130.0
+    # top sources XM0 (A, NM from TM) and XM1 (B, NP from TP)
+    nm_y, np_y, lp_y, gp_y, tm_y, tp_y = 127.0, 128.0, 129.0, 130.0, 131.0, 132.0
+    source_spans = {"A": [], "B": []}
     for device in sources:
+        source_y = tm_y if device["name"] == "A" else tp_y
         for strip in device["strips"][0::2]:
-            d.vwire("Metal1", strip, active_top, vdd_tap[1] + 0.2, 0.16)
-            strip_via(strip, top_base + 0.5)
-            strip_via(strip, low_tap_y)
-            d.vwire("Metal2", strip, low_tap_y, top_base + 0.5, 0.4)
+            strip_via(strip, source_y)
+            source_spans[device["name"]].append(strip)
         strip_via(device["strips"][1], nm_y if device["name"] == "A" else np_y)
     vbps_y = gate_strap([g for device in sources for g in device["gates"]], top_base, -1)
+
+    # Degeneration XRM0 and XRM1 under the sources, alike and side by side, with their VDD ends
+    # on the right where the source tie row takes them. Either can grow by 15 % to the right.
+    top_resistors = {}
+    for name, net, bottom in (("XRM0", "TM", 119.8), ("XRM1", "TP", 116.8)):
+        top_resistors[net] = resistor(2, 23, band_left - 0.2, bottom)
+    vdd_x = top_resistors["TM"]["right"]
+    d.vwire("Metal1", vdd_x, top_resistors["TP"]["y"] - 0.15, low_tap_y, 0.3)
+    for net, y, step in (("TM", tm_y, 0.0), ("TP", tp_y, 1.0)):
+        head_x, head_y = top_resistors[net]["left"], top_resistors[net]["y"]
+        riser_x = head_x + step
+        d.via(head_x, head_y, "Metal1", "Metal2")
+        d.hwire("Metal2", head_x - 0.2, riser_x + 0.2, head_y, 0.4)
+        d.via(riser_x, head_y, "Metal2", "Metal3")
+        d.vwire("Metal3", riser_x, head_y - 0.2, y + 0.2, 0.4)
+        d.via(riser_x, y, "Metal2", "Metal3")
+        source_spans["A" if net == "TM" else "B"].append(riser_x)
+    for name, y in (("A", tm_y), ("B", tp_y)):
+        d.hwire("Metal2", min(source_spans[name]) - 0.2, max(source_spans[name]) + 0.2, y, 0.4)
 
     # top cascodes XM2 (A, NM to LP) and XM3 (B, NP to GP), ABBA
     for device in cascodes:
@@ -501,7 +528,7 @@ def draw_summing(layout):
     vcp_y = gate_strap([g for device in cascodes for g in device["gates"]], cascode_base, -1)
 
     d.hwire("Metal2", sources[0]["strips"][1] - 0.2, cascode_right, nm_y, 0.4)
-    d.hwire("Metal2", sources[0]["strips"][1] - 0.2, cascode_right, np_y, 0.4)
+    d.hwire("Metal2", sources[2]["strips"][1] - 0.2, cascode_right, np_y, 0.4)
     d.hwire("Metal2", cascode_left, right_pad_x, gp_y, 0.4)
 
     # floating source XM4 in its own well on LP, kept 3 um clear of the VDD well
@@ -566,11 +593,16 @@ def draw_summing(layout):
     d.hwire("Metal3", vabp_x - 0.2, right_pad_x, vabp_y, 0.4)
     pad(right_pad_x, vabp_y, "VABP")
 
-    # bottom band: nMOS, y 2 to 38
+    # Bottom band: nMOS, y 2 to 38. The bottom mirror is two rows of 10 um fingers, ABBA over
+    # BAAB, gates facing across one strap; the source nets SM and SP part each row where the
+    # device changes.
     bottom_base = 4.5
-    mirror = row("nmosHV", "30u", "2u", "ABBAABBA", 5.0, bottom_base, True)
-    bottom_cascodes = row("nmosHV", "48u", "1u", "ABBA", mirror[-1]["right"] + 1.0, bottom_base, False)
-    mirror_top = mirror[0]["top"]
+    lower = row("nmosHV", "20u", "1u", "ABBAABBAABBA", 5.0, bottom_base, False)
+    upper_base = lower[0]["top"] + 1.5
+    upper = row("nmosHV", "20u", "1u", "BAABBAABBAAB", 5.0, upper_base, False)
+    mirror = lower + upper
+    bottom_cascodes = row("nmosHV", "48u", "1u", "ABBA", lower[-1]["right"] + 1.0, bottom_base, False)
+    mirror_top = upper[0]["top"]
     cascode_top = bottom_cascodes[0]["top"]
 
     # substrate tie under the VSS rail
@@ -590,17 +622,49 @@ def draw_summing(layout):
     d.vwire("Metal1", side_tap_x + 0.5, vss_tap[1] + 0.5, bottom_base + 0.5, 0.84)
 
     d.box("ThickGateOx", mirror[0]["left"] - 0.27, bottom_base - 0.52,
-          bottom_cascodes[-1]["right"] + 0.27, mirror_top + 1.0)
+          bottom_cascodes[-1]["right"] + 0.27, mirror_top + 0.52)
     d.box("ThickGateOx", bottom_cascodes[0]["left"] - 0.27, bottom_base - 0.52,
           bottom_cascodes[-1]["right"] + 0.27, cascode_top + 1.0)
 
-    # mirror XM8 (A, drain PM) and XM9 (B, drain PP), ABBA
+    # mirror XM8 (A, PM over SM) and XM9 (B, PP over SP), each row with its own four buses
     pm_y, pp_y, ln_bus_y, gn_y = 6.0, 7.0, 8.0, 9.0
-    for device in mirror:
-        for strip in device["strips"][0::2]:
-            d.vwire("Metal1", strip, vss_tap[3] - 0.2, bottom_base, 0.16)
-        strip_via(device["strips"][1], pm_y if device["name"] == "A" else pp_y)
-    mirror_gate_y = gate_strap([g for device in mirror for g in device["gates"]], mirror_top, 1)
+    mirror_buses = [
+        (lower, {"PM": pm_y, "PP": pp_y, "SM": 10.0, "SP": 11.0}),
+        (upper, {"PM": upper_base + 5.0, "PP": upper_base + 6.0, "SM": upper_base + 7.0, "SP": upper_base + 8.0}),
+    ]
+    bus_reach = {}
+    for devices, buses in mirror_buses:
+        for device in devices:
+            drain, source = ("PM", "SM") if device["name"] == "A" else ("PP", "SP")
+            for net, strips in ((source, device["strips"][0::2]), (drain, device["strips"][1:2])):
+                for strip in strips:
+                    strip_via(strip, buses[net])
+                    bus_reach.setdefault(buses[net], []).append(strip)
+    lower_gate_y = gate_strap([g for device in lower for g in device["gates"]], lower[0]["top"], 1)
+    upper_gate_y = gate_strap([g for device in upper for g in device["gates"]], upper_base, -1)
+    d.box("Metal1", lower[0]["gates"][0][0], lower_gate_y - 0.2, lower[-1]["gates"][-1][1], upper_gate_y + 0.2)
+    mirror_gate_y = (lower_gate_y + upper_gate_y) / 2
+
+    # Degeneration XRM8 and XRM9 over the mirror, alike and side by side, their SM and SP ends on
+    # the left and VSS ends dropping to the rail on the right. Either can grow by 15 % to the right.
+    bottom_resistors = {}
+    for name, net, bottom in (("XRM8", "SM", mirror_top + 1.6), ("XRM9", "SP", mirror_top + 4.6)):
+        bottom_resistors[net] = resistor(2, 32, 5.2, bottom)
+    vss_x = bottom_resistors["SM"]["right"]
+    d.vwire("Metal1", vss_x, bottom_resistors["SM"]["y"] - 0.15, bottom_resistors["SP"]["y"] + 0.15, 0.3)
+    d.via(vss_x, bottom_resistors["SM"]["y"], "Metal1", "Metal3")
+    d.vwire("Metal3", vss_x, 3.0, bottom_resistors["SM"]["y"] + 0.2, 0.4)
+    for net, step in (("SM", 0.0), ("SP", 1.0)):
+        head_x, head_y = bottom_resistors[net]["left"], bottom_resistors[net]["y"]
+        riser_x = head_x + step
+        d.via(head_x, head_y, "Metal1", "Metal2")
+        d.hwire("Metal2", head_x - 0.2, riser_x + 0.2, head_y, 0.4)
+        d.via(riser_x, head_y, "Metal2", "Metal3")
+        stops = [buses[net] for _, buses in mirror_buses]
+        d.vwire("Metal3", riser_x, min(stops) - 0.2, head_y + 0.2, 0.4)
+        for y in stops:
+            d.via(riser_x, y, "Metal2", "Metal3")
+            bus_reach[y].append(riser_x)
 
     # bottom cascodes XM6 (A, PM to LN) and XM7 (B, PP to GN), ABBA
     for device in bottom_cascodes:
@@ -612,8 +676,10 @@ def draw_summing(layout):
     vcn_y = gate_strap([g for device in bottom_cascodes for g in device["gates"]], cascode_top, 1)
 
     bottom_left, bottom_right = bottom_cascodes[0]["left"], bottom_cascodes[-1]["right"]
-    d.hwire("Metal2", mirror[0]["strips"][1] - 0.2, bottom_right, pm_y, 0.4)
-    d.hwire("Metal2", mirror[0]["strips"][1] - 0.2, bottom_right, pp_y, 0.4)
+    for y in (pm_y, pp_y):
+        bus_reach[y].append(bottom_right)
+    for y, points in bus_reach.items():
+        d.hwire("Metal2", min(points) - 0.2, max(points) + 0.2, y, 0.4)
     d.hwire("Metal2", bottom_left, right_pad_x, gn_y, 0.4)
 
     # LN: diode drain bus up to the mirror gates in the gap, gates out to the left margin
@@ -627,12 +693,11 @@ def draw_summing(layout):
     d.vwire("Metal4", ln_x, mirror_gate_y, float_ln_y, 0.4)
 
     # bottom band ports
-    pad(20.0, 37.4, "PM")
-    d.via(20.0, pm_y, "Metal2", "Metal3")
-    d.vwire("Metal3", 20.0, pm_y, 37.4, 0.4)
-    pad(30.0, 37.4, "PP")
-    d.via(30.0, pp_y, "Metal2", "Metal3")
-    d.vwire("Metal3", 30.0, pp_y, 37.4, 0.4)
+    for x, net in ((20.0, "PM"), (30.0, "PP")):
+        pad(x, 37.4, net)
+        for _, buses in mirror_buses:
+            d.via(x, buses[net], "Metal2", "Metal3")
+        d.vwire("Metal3", x, pm_y, 37.4, 0.4)
 
     pad(right_pad_x, gn_y, "GN")
     d.via(right_pad_x, gn_y, "Metal2", "Metal3")
