@@ -1362,6 +1362,7 @@ def draw_bias(layout):
     trunk_x = {"EN": 88.2, "ENB": 89.0, "MODE": 89.8, "MODEB": 90.6}
     clamp_x = 92.2
     column_x = 94.0
+    vdd_trunk = 129.35
     right_x = 169.8
     right_pad_x = right_x - 0.6
 
@@ -1429,15 +1430,15 @@ def draw_bias(layout):
     left_pad(39.55, "MODE", trunk_x["MODE"])
     d.via(trunk_x["MODE"], 39.55, "Metal2", "Metal3")
 
-    # n row 2: VBNS diode with the VBPS and VABP sinks, VCN diode pair, VABN stack
+    # n row 2: VBNS diode with the VBPS and VABP sinks, VCN diode XMD1 between the halves of XMD2,
+    # the shift switch XMCNR, VABN stack
     n2 = 42.3
     legs = row("nmosHV", [
         (6, 2, ["VSS", "VBNS", "VSS", "VBPS", "VSS", "VBPS", "VSS", "VBNS", "VSS"], ["VBNS"] * 8),
         (7.5, 2, ["VSS", "VABP", "VSS"], ["VBNS"] * 2),
-        (2.4, 1, ["RCN", "VCN", "RCN"], ["VCN"] * 2),
-        (7.2, 1, ["CNSLOW", "RCN", "CNSLOW", "RCN", "CNSLOW", "RCN", "CNSLOW"], ["VCN"] * 6),
+        (4.8, 1, ["CNSLOW", "RCN", "VCN", "RCN", "VCN", "RCN", "VCN", "RCN", "VCN", "RCN", "CNSLOW"], ["VCN"] * 10),
         (2, 0.45, ["CNSLOW", "VCN"], ["MODEB"]),
-        (2, 0.45, ["RCN1", "VSS"], ["MODEB"]),
+        (4, 0.45, ["RCN1", "VSS", "RCN1"], ["MODE"] * 2),
     ], 92.0, n2)
     stack = row("nmosHV", [
         (1.5, 1, ["ABNFAST", "VSS"], ["ABN1"]),
@@ -1456,9 +1457,10 @@ def draw_bias(layout):
         d.via(gate_of(run), modeb_y, "Metal1", "Metal2")
     left_pad(modeb_y, "MODEB", gate_of(modeb_runs[-1]))
     d.via(trunk_x["MODEB"], modeb_y, "Metal2", "Metal3")
-    mode_run = [run for run in runs if run["net"] == "MODE"][0]
-    drop(gate_of(mode_run, -1), modeb_y, mode2_y)
-    track(trunk_x["MODE"], gate_of(mode_run, -1), mode2_y)
+    mode_drops = [gate_of(run, -1) for run in runs if run["net"] == "MODE"]
+    for x in mode_drops:
+        drop(x, modeb_y, mode2_y)
+    track(trunk_x["MODE"], mode_drops[-1], mode2_y)
     d.via(trunk_x["MODE"], mode2_y, "Metal2", "Metal3")
 
     # ABNCTRL: the control device's gate is contacted on top, onto its own track
@@ -1492,14 +1494,14 @@ def draw_bias(layout):
     # channel: substrate ties, then the VDD well
     tap("ptap1", 92.0, 50.5, 153.5, 51.5)
     rcn_y, rcp_y, rcp1_y = 49.5, 51.0, 52.0
-    rcn_x = [x for x, net in legs[3]["strips"] if net == "RCN"][0]
+    rcn_x = [x for x, net in legs[2]["strips"] if net == "RCN"][2]
     riser(rcn_x, n2_tracks["RCN"], rcn_y, [n2_tracks["RCN"], rcn_y])
     rcn1_start = spans["RCN1"][0]
 
     # p row 1: VBPT group in two facing rows with the tracks between them. The lower row ends
-    # in the diode XMP0 and goes on with XMB4 on the same strap, then XMW1; the upper one starts
-    # with XMP2 and XMP1's single finger. The upper row sits one pitch to the left so that strips
-    # above one another carry one net.
+    # in the diode XMP0 and goes on with XMB4 on the same strap, then XMW1 and XMB8; the upper one
+    # starts with XMP2 and XMP1's single finger. The upper row sits one pitch to the left so that
+    # strips above one another carry one net.
     p1 = 54.8
     pitch = 2.38
     vbpt_nets = ["VDD", "VBNS", "VDD", "PSLOW", "VDD", "VBNS", "VDD", "VBNS", "VDD", "PSLOW", "VDD", "VBNS", "VDD"]
@@ -1507,6 +1509,7 @@ def draw_bias(layout):
         (2, 2, vbpt_nets + ["VBPT"], ["VBPT"] * 13),
         (6.25, 2, ["VDD", "VABN", "VDD"], ["VBPT"] * 2),
         (8, 2, ["VDD", "SWREF", "VDD"], ["SWREF"] * 2),
+        (2, 0.45, ["VABN", "ABNCTRL"], ["MODEB"]),
     ], 99.5, p1)
     upper_bottom = p1 + 5.65
     upper = row("pmosHV", [
@@ -1536,8 +1539,20 @@ def draw_bias(layout):
     riser(vabn_x, vabn_y, p1_tracks["VABN"], [vabn_y, p1_tracks["VABN"]])
     track(spans["VABN"][1], vabn_x, p1_tracks["VABN"])
 
-    # XMW2 in its own well on SWREF
-    swref = chain("pmosHV", 8, 2, ["SWREF", "VSW", "SWREF"], ["VSW"] * 2, 145.1, p1)
+    # XMB8: ABNCTRL up from its track, MODEB across from XMB7's gate in n row 2
+    xmb8 = lower[-1]
+    abnctrl_x = xmb8["strips"][1][0]
+    d.via(abnctrl_x, p1 + 0.4, "Metal1", "Metal3")
+    riser(abnctrl_x, ctrl_y, p1 + 0.4, [ctrl_y])
+    track(abnctrl_x, gate_middle, ctrl_y)
+    xmb8_gate = gate_of(lower_runs[-1])
+    xmb7_gate = gate_of(modeb_runs[-1])
+    d.via(xmb8_gate, lower_runs[-1]["y"], "Metal1", "Metal2")
+    track(xmb8_gate, xmb7_gate, lower_runs[-1]["y"])
+    riser(xmb7_gate, modeb_y, lower_runs[-1]["y"], [modeb_y, lower_runs[-1]["y"]])
+
+    # XMW2 in its own well on SWREF, 1.8 um clear of the VDD well
+    swref = chain("pmosHV", 8, 2, ["SWREF", "VSW", "SWREF"], ["VSW"] * 2, xmb8["right"] + 3.04, p1)
     strap([swref], -1, diodes=("VSW",))
     tie([swref], {"SWREF": 59.0})
     tap("ntap1", swref["left"], 52.92, swref["right"], 53.92)
@@ -1611,17 +1626,43 @@ def draw_bias(layout):
     vabp_x = [x for x, net in legs[1]["strips"] if net == "VABP"][0]
     track(vabp_x, replica["strips"][1][0], p2_tracks["VABP"])
 
-    # p row 3: XMS1, then the VCNREF diode with XMD0
+    # p row 3: XMS1 on SBPS, then the VCNREF diode with XMD0, the switches XMD7 and XMD6 that
+    # make DFAST, and XMD5
     p3 = 79.4
     vbps_group = row("pmosHV", [
-        (16, 2, ["VDD", "VBPS", "VDD", "VBPS", "VDD", "VBPS", "VDD", "VBPS", "VDD"], ["VBPS"] * 8),
+        (16, 2, ["SBPS", "VBPS", "SBPS", "VBPS", "SBPS", "VBPS", "SBPS", "VBPS", "SBPS"], ["VBPS"] * 8),
         (2, 1, ["VCNREF", "VDD", "VCN", "VDD"], ["VCNREF"] * 3),
+        (2, 0.45, ["VDD", "DFAST", "VCNREF"], ["MODE", "MODEB"]),
     ], 96.0, p3, gap=1.6)
-    strap(vbps_group, -1, diodes=("VBPS", "VCNREF"))
-    p3_tracks = {"VDD": 79.8, "VBPS": 80.55, "VCN": 80.55, "VCNREF": 84.0}
+    vbps_group.append(chain("pmosHV", 7, 1, ["VDD", "VCN", "VDD", "VCN", "VDD"], ["DFAST"] * 4,
+                            vbps_group[-1]["right"] + 0.6, p3))
+    runs = strap(vbps_group, -1, diodes=("VBPS", "VCNREF"))
+    p3_tracks = {"SBPS": 79.8, "VBPS": 80.55, "VCN": 80.55, "DFAST": 82.5, "VCNREF": 84.0, "VDD": 85.5}
     spans = tie(vbps_group, p3_tracks)
-    track(column_x + 0.5, spans["VDD"][0], p3_tracks["VDD"])
-    d.via(column_x + 0.5, p3_tracks["VDD"], "Metal1", "Metal2")
+    d.via(vdd_trunk, p3_tracks["VDD"], "Metal2", "Metal3")
+    track(spans["VDD"][1], vdd_trunk, p3_tracks["VDD"])
+
+    # DFAST: XMD5's gates up to the switches' common strip; their gates to MODE and MODEB below
+    # the strap, where the well tie row leaves Metal2 free
+    dfast_x = gate_of([run for run in runs if run["net"] == "DFAST"][0])
+    d.via(dfast_x, runs[0]["y"], "Metal1", "Metal3")
+    riser(dfast_x, runs[0]["y"], p3_tracks["DFAST"], [p3_tracks["DFAST"]])
+    track(spans["DFAST"][0], dfast_x, p3_tracks["DFAST"])
+    for net, y in (("MODE", 78.0), ("MODEB", 77.25)):
+        x = gate_of([run for run in runs if run["net"] == net][0])
+        d.via(x, runs[0]["y"], "Metal1", "Metal2")
+        d.vwire("Metal2", x, y - 0.15, runs[0]["y"], 0.3)
+        track(trunk_x[net], x, y)
+        d.via(trunk_x[net], y, "Metal2", "Metal3")
+
+    # XRS1 outside the well on the right, SBPS end at the bottom; it can grow by 15 % upwards
+    rs1_x, rs1_length = 135.2, 28.75
+    d.pcell("rppd", {"w": "2u", "l": "%gu" % rs1_length, "b": "0"}, rs1_x, p3_tracks["SBPS"] + 0.28)
+    rs1_head = rs1_x + 1.0
+    d.via(rs1_head, p3_tracks["SBPS"], "Metal1", "Metal2")
+    track(spans["SBPS"][1], rs1_head, p3_tracks["SBPS"])
+    d.vwire("Metal1", rs1_head, p3_tracks["SBPS"] + rs1_length + 0.4, 116.9, 0.3)
+    d.via(rs1_head, 116.7, "Metal1", "Metal3")
     vbps_x = 101.5
     left_pad(p3_tracks["VBPS"], "VBPS", spans["VBPS"][0])
     riser(vbps_x, n2_tracks["VBPS"], p3_tracks["VBPS"], [n2_tracks["VBPS"], p3_tracks["VBPS"]])
@@ -1684,7 +1725,6 @@ def draw_bias(layout):
     while x < upper_right - 0.5:
         d.via(x, 116.7, "Metal1", "Metal3")
         x += 4.0
-    vdd_trunk = 129.35
     riser(vdd_trunk, 53.42, 116.7, [p1_tracks["VDD"]])
     for y in (53.42, sum(ntap_mid) / 2):
         d.via(vdd_trunk, y, "Metal1", "Metal3")
@@ -1694,15 +1734,15 @@ def draw_bias(layout):
     d.box("NWell", 91.5, 63.42, upper_right + 0.62, 117.82)
 
     # implants and thick oxide over the p rows
-    d.box("pSD", upper[0]["left"] - 0.18, p1 - 0.4, lower_right + 0.18, lower[-1]["top"] + 0.4)
+    d.box("pSD", upper[0]["left"] - 0.18, p1 - 0.4, lower_right + 0.18, max(c["top"] for c in lower) + 0.4)
     d.box("pSD", 95.82, p2 - 0.4, upper_right + 0.18, p2 + 12.4)
     d.box("pSD", 95.82, p3 - 0.4, vbps_group[-1]["right"] + 0.18, p3 + 16.4)
     d.box("ThickGateOx", 91.0, 32.5, 154.0, 118.0)
 
-    # rppd column: XRCN0 2 x 24 um, XRCN1 4 x 60 um, XRCP1 4 x 60 um, XRCP0 48 um. Bottom ends
-    # carry the taps and the nets to the rows, so every resistor but XRCP0 has an even count.
+    # rppd column: XRCN1 4 x 51 um from VSS, XRCN0 2 x 19.8 um, XRCP1 4 x 60 um, XRCP0 48 um. Bottom
+    # ends carry the taps and the nets to the rows, so every resistor but XRCP0 has an even count.
     column_left, bottom = 155.0, 54.0
-    lengths = [24, 24, 60, 60, 60, 60, 60, 60, 60, 60, 48]
+    lengths = [51, 51, 51, 51, 19.8, 19.8, 60, 60, 60, 60, 48]
     heads = []
     for index, length in enumerate(lengths):
         x = column_left + 1.4 * index
@@ -1716,7 +1756,7 @@ def draw_bias(layout):
     head_y = heads[0][1]
     d.vwire("Metal1", heads[0][0], 51.0, head_y, 0.3)
     d.hwire("Metal1", 153.0, heads[0][0] + 0.15, 51.0, 0.4)
-    ends = {"RCN1": (heads[1][0] + heads[2][0]) / 2, "RCN": heads[5][0], "RCP": heads[6][0],
+    ends = {"RCN1": (heads[3][0] + heads[4][0]) / 2, "RCN": heads[5][0], "RCP": heads[6][0],
             "RCP1": (heads[9][0] + heads[10][0]) / 2}
     for net, y in (("RCN1", n2_tracks["RCN1"]), ("RCN", rcn_y), ("RCP", rcp_y), ("RCP1", rcp1_y)):
         x = round(ends[net], 3)
