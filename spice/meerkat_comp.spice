@@ -1,15 +1,18 @@
 * meerkat_comp: cascode Miller capacitors, with plain Miller capacitors added in slow mode
 .subckt meerkat_comp OUT CCP CCN GP GN MODE MODEB EN ENB VDD VSS
 
-* 2.8 pF to each cascode source; bottom plates on OUT, the stiffest node
-XC0 CCP OUT cap_cmim w=43.2u l=43.2u
-XC1 CCN OUT cap_cmim w=43.2u l=43.2u
+* 5.6 pF to the cascode sources, bottom plates on OUT, the stiffest node. A quarter returns at
+* CCP, which follows VDD, and three quarters at CCN, which follows VSS, so less supply ripple
+* reaches OUT; with less than a quarter at CCP the gain margin fell under 10 dB with the input
+* near VDD, where the n pair drives the top cascodes alone.
+XC0 CCP OUT cap_cmim w=43.2u l=21.6u
+XC1 CCN OUT cap_cmim w=43.2u l=64.8u
 
 * Slow-mode pair, switched in at the output gates. Returned at the cascode sources as well,
 * it closed an inner loop through the cascodes' small slow-mode gm that rang at 15 to 25 MHz
 * whenever the output stage carried the load current near a rail.
-XC2 CPSLOW OUT cap_cmim w=43.2u l=43.2u
-XC3 CNSLOW OUT cap_cmim w=43.2u l=43.2u
+XC2 CPSLOW OUT cap_cmim w=43.2u l=21.6u
+XC3 CNSLOW OUT cap_cmim w=43.2u l=64.8u
 XM0 CPSLOW MODE GP VDD sg13_hv_pmos w=4u l=0.45u
 XM1 CNSLOW MODEB GN VSS sg13_hv_nmos w=2u l=0.45u
 
