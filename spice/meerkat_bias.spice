@@ -17,8 +17,12 @@ XMR0 NR NR VSS VSS sg13_hv_nmos w=10u l=2u
 XMR1 VBPT NR VSS VSS sg13_hv_nmos w=2u l=2u
 * 1 uA through the switch-reference stack
 XMR2 VSW NR VSS VSS sg13_hv_nmos w=2u l=2u
-* 2 uA through the VCP level shift
+* 2 uA through the VCP level shift, and 14 uA more in fast mode so that VCP settles inside
+* the wake-up
 XMR3 VCP NR VSS VSS sg13_hv_nmos w=4u l=2u
+XMR5 VCP NFAST VSS VSS sg13_hv_nmos w=28u l=2u ng=4
+XMR6 NFAST MODE NR VSS sg13_hv_nmos w=1u l=0.45u
+XMR7 NFAST MODEB VSS VSS sg13_hv_nmos w=1u l=0.45u
 * 1 uA into the VCN feed diode
 XMR4 VCNREF NR VSS VSS sg13_hv_nmos w=2u l=2u
 
@@ -40,13 +44,13 @@ XRS1 VDD SBPS VSS rppd w=2u l=28.75u
 XMW1 SWREF SWREF VDD VDD sg13_hv_pmos w=16u l=2u ng=2
 XMW2 VSW VSW SWREF SWREF sg13_hv_pmos w=16u l=2u ng=2
 
-* VCP: 0.3 V across rppd in fast mode and 0.25 V in slow mode, where the output pMOS leaves
-* the top cascode less room, then a diode at the cascodes' density in each mode
-XRCP0 VDD RCP1 VSS rppd w=0.5u l=48u
-XMCPR RCP1 MODE VDD VDD sg13_hv_pmos w=4u l=0.45u
-XRCP1 RCP1 RCP VSS rppd w=0.5u l=240u
-XMC0 VCP VCP RCP VDD sg13_hv_pmos w=12u l=1u ng=2
-XMC1 CPSLOW VCP RCP VDD sg13_hv_pmos w=108u l=1u ng=12
+* VCP: 0.3 V across rppd at 16 uA in fast mode and 0.25 V at 2 uA in slow mode, where the
+* output pMOS leaves the top cascode less room, then a diode at the cascodes' density in each mode
+XRCP0 VDD RCP1 VSS rppd w=0.5u l=204u
+XMCPR RCP1 MODEB VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2
+XRCP1 RCP1 RCP VSS rppd w=0.5u l=34.8u
+XMC0 VCP VCP RCP VDD sg13_hv_pmos w=96u l=1u ng=8
+XMC1 CPSLOW VCP RCP VDD sg13_hv_pmos w=24u l=1u ng=2
 XMC2 CPSLOW MODE VCP VDD sg13_hv_pmos w=2u l=0.45u
 
 * VCN: the same from below, fed from a small diode of its own. Fed from the switch
