@@ -13,18 +13,18 @@ XM2 PM INN PT PT sg13_hv_pmos w=240u l=1u ng=24
 XM3 SWD VSW PT PT sg13_hv_pmos w=60u l=1u ng=6
 
 * Switch mirror at 0.8, about the p pair's gm over the n pair's at the same current, so the
-* n-only range gives the same gm as the p-only one. XM6 feeds the adders In/2. All of it runs
-* at 1 um, because at the hand-over a small step moves the split, and the settling waited on
-* these gates and the adders' (a tail of 30 uV at ss_hot with 2 um devices).
-XM4 SWD SWD VSS VSS sg13_hv_nmos w=20u l=1u ng=5
-XM5 NT SWD VSS VSS sg13_hv_nmos w=16u l=1u ng=4
-XM6 VBPA SWD VSS VSS sg13_hv_nmos w=8u l=1u ng=2
+* n-only range gives the same gm as the p-only one; XM6 feeds the adders In/2
+XM4 SWD SWD VSS VSS sg13_hv_nmos w=40u l=2u ng=5
+XM5 NT SWD VSS VSS sg13_hv_nmos w=32u l=2u ng=4
+XM6 VBPA SWD VSS VSS sg13_hv_nmos w=16u l=2u ng=2
 
 * n pair at gm/ID 20, close to the p pair's gm at full tail
 XM7 NP INP NT VSS sg13_hv_nmos w=90u l=1u ng=9
 XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
 
-* In/2 back into each top node, so the floating branches carry a constant current
+* In/2 back into each top node, so the floating branches carry a constant current. A small
+* step at the hand-over moves the split, and with the diode at In/4 and 2 um devices VBPA
+* left a 30 uV tail in the settling at ss_hot, so the diode runs at In/2 and all three at 1 um.
 XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
 XM10 NP VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
 XM11 NM VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
