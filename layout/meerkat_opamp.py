@@ -229,11 +229,11 @@ def draw_input(layout):
         bus_to_trunk(x_nt, n_buses[y]["NT"])
     trunk(x_nt, n_buses[n_low]["NT"] - 0.36, n_buses[n_high]["NT"] + 0.36)
 
-    # Switch mirror in two diffusions, XM5 XM5 XM4 XM4 XM4 and XM4 XM4 XM5 XM5 XM6, so XM4 and XM5
-    # share a centre. XM4's fifth finger has its drain strip to itself at the end of the first one.
-    m_x, m_y, m_width = 42.0, 47.0, 8
+    # Switch mirror in two diffusions, XM5 XM5 XM4 XM4 XM4 and XM4 XM4 XM5 XM5 XM6 XM6, so XM4 and
+    # XM5 share a centre. XM4's fifth finger has its drain strip to itself at the end of the first.
+    m_x, m_y, m_width = 39.6, 47.0, 8
     left_strips, left_gates = mos("nmosHV", m_x, m_y, m_width, 2, 5)
-    right_strips, right_gates = mos("nmosHV", m_x + 5 * 2.38 + 0.9, m_y, m_width, 2, 5)
+    right_strips, right_gates = mos("nmosHV", m_x + 5 * 2.38 + 0.9, m_y, m_width, 2, 6)
     strips, gates = left_strips + right_strips, left_gates + right_gates
     m_strap = strap(gates, 2, m_y + m_width, 1, x_swd)
     draw.via(x_swd, m_strap, "Metal1", "Metal3")
@@ -246,6 +246,7 @@ def draw_input(layout):
     bus(x_nt, right_strips[3] + 0.3, n_buses[n_low]["NT"])
     strip_to_bus(right_strips[5], 52.0)
     bus(right_strips[5] - 0.3, x_vbpa + 0.3, 52.0)
+    draw.box("Metal1", right_strips[6] - 0.08, 44.5, right_strips[6] + 0.08, m_y)
     bus_to_trunk(x_vbpa, 52.0)
 
     # p pair, ABBA over BAAB with a PT dummy at each end, then two fingers of the switch XM3
@@ -305,22 +306,22 @@ def draw_input(layout):
     draw.via(x_vdd, t_tie + 0.5, "Metal1", "Metal3")
     trunk(x_vdd, t_tie + 0.3, 103.0)
 
-    # adders, XM10 XM11 XM9 XM11 XM10
-    a_x, a_y = 42.52, 82.0
-    strips, gates = mos("pmosHV", a_x, a_y, 20, 2, 10)
-    a_strap = strap(gates, 2, a_y, -1, x_vbpa)
+    # adders at 10 um fingers, pairs XM10 XM11 XM9 XM9 XM11 XM10 about one centre
+    a_x, a_y, a_width = 42.52, 82.0, 10
+    strips, gates = mos("pmosHV", a_x, a_y, a_width, 1, 12)
+    a_strap = strap(gates, 1, a_y, -1, x_vbpa)
     draw.via(x_vbpa, a_strap, "Metal1", "Metal3")
-    a_buses = {"VBPA": a_y + 5.0, "NP": a_y + 10.0, "NM": a_y + 15.0}
-    for drain, net in zip(strips[1::2], ("NP", "NM", "VBPA", "NM", "NP")):
+    a_buses = {"NP": a_y + 3.5, "VBPA": a_y + 5.0, "NM": a_y + 6.5}
+    for drain, net in zip(strips[1::2], ("NP", "NM", "VBPA", "VBPA", "NM", "NP")):
         strip_to_bus(drain, a_buses[net])
-    bus(x_np - 0.3, strips[9] + 0.3, a_buses["NP"])
-    bus(x_nm - 0.3, strips[7] + 0.3, a_buses["NM"])
+    bus(x_np - 0.3, strips[11] + 0.3, a_buses["NP"])
+    bus(x_nm - 0.3, strips[9] + 0.3, a_buses["NM"])
     bus(strips[5] - 0.3, x_vbpa + 0.3, a_buses["VBPA"])
     bus_to_trunk(x_vbpa, a_buses["VBPA"])
     trunk(x_vbpa, 52.0 - 0.36, a_buses["VBPA"] + 0.36)
     tap("ntap1", 42.52, 102.45, 24.1, 1.0)
     for source in strips[0::2]:
-        draw.box("Metal1", source - 0.08, a_y + 20, source + 0.08, 102.9)
+        draw.box("Metal1", source - 0.08, a_y + a_width, source + 0.08, 102.9)
     for x in (44.0, 48.0, 52.0, 56.0, 60.0, 64.0):
         draw.via(x, 103.15, "Metal1", "Metal3")
     draw.box("NWell", 41.9, 66.8, 67.24, 104.07)
