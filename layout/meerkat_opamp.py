@@ -186,7 +186,7 @@ def draw_input(layout):
     draw.label("Metal3", 10.0, 104.0, "VDD")
 
     # substrate tie under VSS
-    tap("ptap1", 7.5, 43.9, 58.5, 1.0)
+    tap("ptap1", 7.5, 43.9, 59.7, 1.0)
     for x in (9.0, 13.0, 17.0, 21.0, 25.0, 29.0, 38.0, 42.0, 46.0, 50.0, 54.0, 58.0, 62.0):
         draw.via(x, 44.4, "Metal1", "Metal3")
 
@@ -246,7 +246,6 @@ def draw_input(layout):
     bus(x_nt, right_strips[3] + 0.3, n_buses[n_low]["NT"])
     strip_to_bus(right_strips[5], 52.0)
     bus(right_strips[5] - 0.3, x_vbpa + 0.3, 52.0)
-    draw.box("Metal1", right_strips[6] - 0.08, 44.5, right_strips[6] + 0.08, m_y)
     bus_to_trunk(x_vbpa, 52.0)
 
     # p pair, ABBA over BAAB with a PT dummy at each end, then two fingers of the switch XM3
