@@ -1450,7 +1450,13 @@ def draw_bias(layout):
         (1, 0.45, ["ABN1", "ABNCTRL", "VABN"], ["MODEB", "MODE"]),
         (2, 0.45, ["ABNFAST", "ABN1"], ["MODE"]),
     ], control["right"] + 0.6, n2)
-    runs = strap(legs + stack + switches, -1, diodes=("VBNS", "VCN", "ABN1", "VABN"))
+
+    # fast VCP feed XMR5 with its gate switches XMR6 and XMR7 at the end of the row
+    vcp_feed = row("nmosHV", [
+        (1, 0.45, ["NR", "NFAST", "VSS"], ["MODE", "MODEB"]),
+        (7, 2, ["VSS", "VCP", "VSS", "VCP", "VSS"], ["NFAST"] * 4),
+    ], switches[-1]["right"] + 0.6, n2)
+    runs = strap(legs + stack + switches + vcp_feed, -1, diodes=("VBNS", "VCN", "ABN1", "VABN"))
     modeb_y, mode2_y = runs[0]["y"], runs[0]["y"] - 0.75
     modeb_runs = [run for run in runs if run["net"] == "MODEB"]
     for run in modeb_runs:
@@ -1472,9 +1478,26 @@ def draw_bias(layout):
     drop(gate_middle, control["top"] + 0.5, ctrl_y)
 
     n2_tracks = {"VSS": 42.7, "VBNS": 43.45, "RCN": 43.45, "ABN1": 43.45, "VBPS": 44.2, "ABNFAST": 44.2,
-                 "VABP": 44.95, "CNSLOW": 44.95, "VABN": 44.95, "VCN": 45.7, "RCN1": 46.45, "ABNCTRL": ctrl_y}
-    spans = tie(legs + stack + [control] + switches, n2_tracks)
+                 "VABP": 44.95, "CNSLOW": 44.95, "VABN": 44.95, "VCN": 45.7, "RCN1": 46.45, "ABNCTRL": ctrl_y,
+                 "NFAST": 44.2, "VCP": 45.7}
+    spans = tie(legs + stack + [control] + switches + vcp_feed, n2_tracks)
     track(spans["ABNCTRL"][0], gate_middle, ctrl_y)
+
+    # fast VCP feed: NR up from n row 1 to XMR6, XMR5's gates to the switches' common strip on
+    # NFAST, and VCP down to XMR3's line in n row 1
+    nr_x = vcp_feed[0]["strips"][0][0]
+    d.box("Metal1", nr_x - 0.08, vcp_feed[0]["top"] - 0.1, nr_x + 0.08, n2_tracks["NFAST"])
+    d.via(nr_x, n2_tracks["NFAST"], "Metal1", "Metal3")
+    riser(nr_x, n1_tracks["NR"], n2_tracks["NFAST"], [n1_tracks["NR"]])
+    track(root_switch["strips"][-1][0], nr_x, n1_tracks["NR"])
+    nfast_x = gate_of([run for run in runs if run["net"] == "NFAST"][0])
+    d.via(nfast_x, modeb_y, "Metal1", "Metal3")
+    riser(nfast_x, modeb_y, n2_tracks["NFAST"], [n2_tracks["NFAST"]])
+    track(spans["NFAST"][0], nfast_x, n2_tracks["NFAST"])
+    vcp_feed_x = [x for x, net in vcp_feed[1]["strips"] if net == "VCP"][0]
+    riser(vcp_feed_x, singles["VCP"], n2_tracks["VCP"], [singles["VCP"], n2_tracks["VCP"]])
+    track(stub["VCP"][-1], vcp_feed_x, singles["VCP"])
+    d.box("ThickGateOx", 153.0, n2 - 1.0, vcp_feed[-1]["right"] + 0.5, vcp_feed[-1]["top"] + 0.5)
 
     # n band risers and VSS drops
     vcn_left, vabn_left, vbns_x = stub["VCN"][0], stub["VABN"][0], stub["VBNS"][0]
@@ -1546,7 +1569,7 @@ def draw_bias(layout):
     riser(abnctrl_x, ctrl_y, p1 + 0.4, [ctrl_y])
     track(abnctrl_x, gate_middle, ctrl_y)
     xmb8_gate = gate_of(lower_runs[-1])
-    xmb7_gate = gate_of(modeb_runs[-1])
+    xmb7_gate = round(sum(switches[0]["gates"][0][:2]) / 2, 3)
     d.via(xmb8_gate, lower_runs[-1]["y"], "Metal1", "Metal2")
     track(xmb8_gate, xmb7_gate, lower_runs[-1]["y"])
     riser(xmb7_gate, modeb_y, lower_runs[-1]["y"], [modeb_y, lower_runs[-1]["y"]])
@@ -1570,11 +1593,11 @@ def draw_bias(layout):
     left_pad(vsw_y, "VSW", vsw_strip)
     riser(stub["VSW"][0], singles["VSW"], vsw_y, [singles["VSW"], vsw_y])
 
-    # p row 2: VCP diode XMC0 at the end of XMC1, the ABP1 replica XMA0, XMA1 and its mode
-    # switch, then XMC2 and XMCPR past the VBPT link, where their gates can drop to MODE
+    # p row 2: VCP diode XMC0 between the halves of XMC1, the ABP1 replica XMA0, XMA1 and its mode
+    # switch, then XMC2 and XMCPR past the VBPT link, where their gates reach MODE and MODEB
     p2 = 64.4
     vcp_group = row("pmosHV", [
-        (12, 1, ["VCP", "RCP", "CPSLOW", "RCP", "CPSLOW", "RCP", "CPSLOW", "RCP", "CPSLOW", "RCP", "CPSLOW"],
+        (12, 1, ["CPSLOW", "RCP", "VCP", "RCP", "VCP", "RCP", "VCP", "RCP", "VCP", "RCP", "CPSLOW"],
          ["VCP"] * 10),
         (3.6, 0.5, ["ABPFAST", "VDD"], ["ABP1"]),
         (8, 0.5, ["VDD", "ABP1"], ["ABP1"]),
@@ -1582,14 +1605,15 @@ def draw_bias(layout):
     ], 96.0, p2)
     vcp_group += row("pmosHV", [
         (2, 0.45, ["VCP", "CPSLOW"], ["MODE"]),
-        (2, 0.45, ["RCP1", "VDD", "RCP1"], ["MODE", "MODE"]),
+        (8, 0.45, ["RCP1", "VDD", "RCP1"], ["MODEB", "MODEB"]),
     ], round(vbpt_link + 0.6, 3), p2)
     runs = strap(vcp_group, -1, diodes=("VCP", "ABP1"))
-    modeb_run = [run for run in runs if run["net"] == "MODEB"][0]
+    modeb_gates = [gate_of(run) for run in runs if run["net"] == "MODEB"]
     mode_run = [run for run in runs if run["net"] == "MODE"][0]
     p2_line = runs[0]["y"]
-    d.via(gate_of(modeb_run), p2_line, "Metal1", "Metal2")
-    track(trunk_x["MODEB"], gate_of(modeb_run), p2_line)
+    for x in modeb_gates:
+        d.via(x, p2_line, "Metal1", "Metal2")
+    track(trunk_x["MODEB"], modeb_gates[-1], p2_line)
     d.via(trunk_x["MODEB"], p2_line, "Metal2", "Metal3")
     mode_x = gate_of(mode_run)
     drop(mode_x, p2_line, mode_line)
@@ -1739,17 +1763,18 @@ def draw_bias(layout):
     d.box("pSD", 95.82, p3 - 0.4, vbps_group[-1]["right"] + 0.18, p3 + 16.4)
     d.box("ThickGateOx", 91.0, 32.5, 154.0, 118.0)
 
-    # rppd column: XRCN1 4 x 51 um from VSS, XRCN0 2 x 19.8 um, XRCP1 4 x 60 um, XRCP0 48 um. Bottom
-    # ends carry the taps and the nets to the rows, so every resistor but XRCP0 has an even count.
+    # rppd column: XRCN1 4 x 51 um from VSS, XRCN0 2 x 19.8 um, XRCP1 2 x 17.4 um, XRCP0 5 x 40.8 um
+    # to VDD. Bottom ends carry the taps and the nets to the rows, so every resistor but XRCP0 has
+    # an even count.
     column_left, bottom = 155.0, 54.0
-    lengths = [51, 51, 51, 51, 19.8, 19.8, 60, 60, 60, 60, 48]
+    lengths = [51] * 4 + [19.8] * 2 + [17.4] * 2 + [40.8] * 5
     heads = []
     for index, length in enumerate(lengths):
         x = column_left + 1.4 * index
         d.pcell("rppd", {"w": "0.5u", "l": "%gu" % length, "b": "0"}, x, bottom)
         heads.append((x + 0.25, bottom - 0.28, bottom + length + 0.28))
     links = [(0, "top"), (1, "bottom"), (2, "top"), (3, "bottom"), (4, "top"), (6, "top"), (7, "bottom"),
-             (8, "top"), (9, "bottom")]
+             (8, "top"), (9, "bottom"), (10, "top"), (11, "bottom")]
     for index, end in links:
         y = heads[index][1] if end == "bottom" else heads[index][2]
         d.hwire("Metal1", heads[index][0] - 0.23, heads[index + 1][0] + 0.23, y, 0.3)
@@ -1757,7 +1782,7 @@ def draw_bias(layout):
     d.vwire("Metal1", heads[0][0], 51.0, head_y, 0.3)
     d.hwire("Metal1", 153.0, heads[0][0] + 0.15, 51.0, 0.4)
     ends = {"RCN1": (heads[3][0] + heads[4][0]) / 2, "RCN": heads[5][0], "RCP": heads[6][0],
-            "RCP1": (heads[9][0] + heads[10][0]) / 2}
+            "RCP1": (heads[7][0] + heads[8][0]) / 2}
     for net, y in (("RCN1", n2_tracks["RCN1"]), ("RCN", rcn_y), ("RCP", rcp_y), ("RCP1", rcp1_y)):
         x = round(ends[net], 3)
         d.via(x, head_y, "Metal1", "Metal3")
@@ -1766,9 +1791,10 @@ def draw_bias(layout):
     track(rcn_x, ends["RCN"], rcn_y)
     track(rcp_x, ends["RCP"], rcp_y)
     track(rcp1_x, ends["RCP1"], rcp1_y)
-    vdd_head = heads[10]
+    vdd_head = heads[-1]
     d.vwire("Metal1", vdd_head[0], vdd_head[2], 116.9, 0.3)
     d.via(vdd_head[0], 116.7, "Metal1", "Metal3")
+    d.box("Metal3", right_x, 115.7, vdd_head[0] + 0.6, 117.7)
 
     return cell
 
