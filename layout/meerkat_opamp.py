@@ -712,41 +712,56 @@ def draw_summing(layout):
     return cell
 
 
-def draw_comp(layout, side=43.2):
-    """Four cap_cmim of side um in a 2 x 2 array and the eight switches, in the core's frame."""
+def draw_comp(layout):
+    """Four cap_cmim in two columns and the eight switches, in the core's frame."""
     cell = layout.create_cell("meerkat_comp")
     draw = Drawer(layout, cell)
 
-    # top plate inset inside MIM, read from the kit's own variant
-    cap_params = {"w": f"{side:g}u", "l": f"{side:g}u"}
+    # Capacitor lengths in um, all at one width. Each column holds one pair, its VDD-side
+    # capacitor on top, and a pair adds up to 86.4 um.
+    width = 43.2
+    lengths = {"CCP": 21.6, "CCN": 64.8, "CPSLOW": 21.6, "CNSLOW": 64.8}
+    pair = 86.4
+
+    # top plates inside MIM, read from the kit's own variants; their inset varies with the length
     declaration = draw.library.layout().pcell_declaration("cmim")
-    variant = layout.cell(layout.add_pcell_variant(draw.library, declaration.id(), cap_params))
-    plate = variant.bbox_per_layer(draw.layer("TopMetal1"))
-    plate_left, plate_bottom = plate.left * layout.dbu, plate.bottom * layout.dbu
-    plate_right, plate_top = plate.right * layout.dbu, plate.top * layout.dbu
-    inset = min(plate_left, plate_bottom, side - plate_right, side - plate_top)
+    cap_params, plate_boxes = {}, {}
+    for net, length in lengths.items():
+        cap_params[net] = {"w": f"{width:g}u", "l": f"{length:g}u"}
+        variant = layout.cell(layout.add_pcell_variant(draw.library, declaration.id(), cap_params[net]))
+        plate = variant.bbox_per_layer(draw.layer("TopMetal1"))
+        plate_boxes[net] = [round(value * layout.dbu, 3) for value in (plate.left, plate.bottom, plate.right, plate.top)]
 
     # Plates of different nets face each other across every gap, so the gap follows TopMetal1's
-    # 1.64 um space rather than MIM's 0.6 um.
+    # 1.64 um space rather than MIM's 0.6 um. A column shorter than a pair has room to spare.
     tm_width = tm_space = 1.64
-    gap = round(max(0.6, int((tm_space - 2 * inset) / 0.05 + 0.999) * 0.05), 3)
+    need = 0.6
+    for upper, lower in (("CCP", "CCN"), ("CPSLOW", "CNSLOW")):
+        facing = plate_boxes[upper][1] + lengths[lower] - plate_boxes[lower][3]
+        need = max(need, tm_space - facing - (pair - lengths[upper] - lengths[lower]))
+    gap = round(int(need / 0.05 + 0.999) * 0.05, 3)
     left_x = 86.0
-    right_x = max(174.0 - side, left_x + side + gap)
+    right_x = max(174.0 - width, left_x + width + gap)
     middle_y = 75.0
-    top_y = round(middle_y + gap / 2, 3)
-    bottom_y = round(middle_y - gap / 2 - side, 3)
+    top_y = round(middle_y + gap / 2 + pair / 2, 3)
+    bottom_y = round(middle_y - gap / 2 - pair / 2, 3)
 
-    # cap array: slow pair next to the channel, cascode pair behind it
-    caps = [("CCP", right_x, top_y), ("CCN", right_x, bottom_y), ("CPSLOW", left_x, top_y), ("CNSLOW", left_x, bottom_y)]
+    # Cap array: slow pair next to the channel, cascode pair behind it. The upper capacitor of a
+    # column hangs from top_y and the lower one stands on bottom_y, so the outer edges keep their
+    # routes whatever the split.
+    caps = [("CCP", right_x, "upper"), ("CCN", right_x, "lower"), ("CPSLOW", left_x, "upper"),
+            ("CNSLOW", left_x, "lower")]
     plates = {}
-    for net, x, y in caps:
-        draw.pcell("cmim", cap_params, x, y)
-        plates[net] = (x + plate_left, y + plate_bottom, x + plate_right, y + plate_top)
+    for net, x, place in caps:
+        y = round(top_y - lengths[net], 3) if place == "upper" else bottom_y
+        draw.pcell("cmim", cap_params[net], x, y)
+        left, bottom, right, top = plate_boxes[net]
+        plates[net] = (x + left, y + bottom, x + right, y + top)
 
     # bottom plates, one Metal5 sheet on OUT out to the core's right edge
     enclosure = 0.6
-    out_right = right_x + side + enclosure
-    draw.box("Metal5", left_x - enclosure, bottom_y - enclosure, out_right, top_y + side + enclosure)
+    out_right = right_x + width + enclosure
+    draw.box("Metal5", left_x - enclosure, bottom_y - enclosure, out_right, top_y + enclosure)
     draw.label("Metal5", out_right - 0.3, middle_y, "OUT")
 
     # channel stacks sit 0.6 um off the Metal5 sheet
@@ -757,12 +772,14 @@ def draw_comp(layout, side=43.2):
         draw.box("Metal3", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
         draw.label("Metal3", x, y, name)
 
-    # cascode caps: TopMetal1 around the slow caps' outer edge, down to Metal3 at the channel's ends
+    # Cascode caps: TopMetal1 around the slow caps' outer edge, down to Metal3 at the channel's
+    # ends. Each route keeps its space from the outer plate edges of both columns.
     ends = {}
     for net, sign in (("CCP", 1), ("CCN", -1)):
         x1, y1, x2, y2 = plates[net]
         edge = y2 if sign > 0 else y1
-        route_y = round(edge + sign * (tm_space + tm_width / 2), 3)
+        outer = max(plates[n][3] for n in ("CCP", "CPSLOW")) if sign > 0 else min(plates[n][1] for n in ("CCN", "CNSLOW"))
+        route_y = round(outer + sign * (tm_space + tm_width / 2), 3)
         centre = (x1 + x2) / 2
         draw.hwire("TopMetal1", stack_x - tm_width / 2, centre + 2.5, route_y, tm_width)
         draw.box("TopMetal1", centre - 2.5, edge - sign * 0.5, centre + 2.5, route_y)
@@ -770,15 +787,23 @@ def draw_comp(layout, side=43.2):
         port(stack_x, route_y, net)
         ends[net] = route_y
 
-    # slow caps: short TopMetal1 stubs into the channel, stacks down to Metal2
-    slow_y = {}
-    for net, sign in (("CPSLOW", 1), ("CNSLOW", -1)):
+    # Slow caps: TopMetal1 stubs into the channel on the switch rows' tracks, 3.3 um apart about
+    # the middle. A plate that stops short of its track is reached by a TopMetal1 drop down the
+    # column's side, 1.64 um off the other plate, with its stack moved under the drop.
+    slow_y = {"CPSLOW": middle_y + 1.65, "CNSLOW": middle_y - 1.65}
+    drop_x = round(plates["CNSLOW"][0] - tm_space - tm_width / 2 - 0.01, 2)
+    slow_x = {}
+    for net, y in slow_y.items():
         x1, y1, x2, y2 = plates[net]
-        edge = y1 if sign > 0 else y2
-        y = round(edge + sign * tm_width / 2, 3)
-        draw.box("TopMetal1", stack_x - tm_width / 2, y - tm_width / 2, x1 + 0.5, y + tm_width / 2)
-        draw.via(stack_x, y, "Metal2", "TopMetal1")
-        slow_y[net] = y
+        if y1 - 1e-6 <= y - tm_width / 2 and y + tm_width / 2 <= y2 + 1e-6:
+            draw.box("TopMetal1", stack_x - tm_width / 2, y - tm_width / 2, x1 + 0.5, y + tm_width / 2)
+            slow_x[net] = stack_x
+        else:
+            reach = y1 + tm_width / 2 if y < y1 else y2 - tm_width / 2
+            draw.vwire("TopMetal1", drop_x, min(y, reach) - tm_width / 2, max(y, reach) + tm_width / 2, tm_width)
+            draw.box("TopMetal1", drop_x - tm_width / 2, reach - tm_width / 2, x1 + 0.5, reach + tm_width / 2)
+            slow_x[net] = drop_x
+        draw.via(slow_x[net], y, "Metal2", "TopMetal1")
 
     # OUT: Metal5 tab from the sheet to a stack and the switches' pad
     draw.box("Metal5", stack_x - 0.4, middle_y - 0.4, left_x - enclosure + 0.1, middle_y + 0.4)
@@ -879,7 +904,7 @@ def draw_comp(layout, side=43.2):
     for net, x in (("CPSLOW", cpslow_x), ("OUT", out_x), ("CNSLOW", cnslow_x)):
         draw.vwire("Metal3", x, n_bridge, p_bridge, 0.4)
         draw.via(x, track[net], "Metal2", "Metal3")
-        draw.hwire("Metal2", x, stack_x, track[net], 0.3)
+        draw.hwire("Metal2", x, slow_x.get(net, stack_x), track[net], 0.3)
 
     # CCP and CCN: jog past the row ends in Metal3, then up or down the channel's right lane
     ccp_jog = pmos_y + 5.0
