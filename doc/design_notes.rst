@@ -272,6 +272,15 @@ output stage, and NBL.b at a step of the summing stage's VDD well. Each block no
 within 20 um of every device, wider wells around the ties, and the well step set back from the
 end of the tie row.
 
+Drawing the degeneration resistors and the split compensation pairs met two more rules.
+Two 2 um rppd side by side need 1 um between their bodies, because their SalBlock keeps 0.42 um
+(Sal.b). The kit's cmim sets its top plate 0.09 to 0.45 um inside the MIM depending on the
+length, so the gap in each capacitor column is taken from the facing plates of the variants
+actually drawn. Taking the smallest inset for the whole array moved the CCP route up by 0.2 um,
+into the Metal4 space (M4.b) of the summing stage's VBPS leg. The input mirror's XM6 failed LVS
+at first. Its second finger ended past the VSS tie row, and the floating source showed up as a
+fourth device on SWD.
+
 The model and its bench
 =======================
 
