@@ -440,8 +440,10 @@ def draw_summing(layout):
         d.box("Metal3", x - half, y - half, x + half, y + half)
         d.label("Metal3", x, y, name)
 
-    # Top band: pMOS, y 112 to 148. The top sources' own source nets TM and TP part the row at
-    # every change of device, so they are drawn AABBBBAA, which needs two gaps instead of four.
+    # top band: pMOS, y 112 to 148
+
+    # The top sources' own source nets TM and TP part the row at every change of device, so the
+    # row is AABBBBAA, which needs two gaps instead of four.
     top_base = 125.0
     band_left = 3.2
     sources = row("pmosHV", "40u", "2u", "AABBBBAA", band_left, top_base, False)
@@ -593,9 +595,10 @@ def draw_summing(layout):
     d.hwire("Metal3", vabp_x - 0.2, right_pad_x, vabp_y, 0.4)
     pad(right_pad_x, vabp_y, "VABP")
 
-    # Bottom band: nMOS, y 2 to 38. The bottom mirror is two rows of 10 um fingers, ABBA over
-    # BAAB, gates facing across one strap; the source nets SM and SP part each row where the
-    # device changes.
+    # bottom band: nMOS, y 2 to 38
+
+    # The bottom mirror is two rows of 10 um fingers, ABBA over BAAB, with the gates facing
+    # across one strap. Its source nets SM and SP part each row where the device changes.
     bottom_base = 4.5
     lower = row("nmosHV", "20u", "1u", "ABBAABBAABBA", 5.0, bottom_base, False)
     upper_base = lower[0]["top"] + 1.5
@@ -723,7 +726,7 @@ def draw_comp(layout):
     lengths = {"CCP": 21.6, "CCN": 64.8, "CPSLOW": 21.6, "CNSLOW": 64.8}
     pair = 86.4
 
-    # top plates inside MIM, read from the kit's own variants; their inset varies with the length
+    # top plates inside MIM, read from the kit's own variants, whose inset varies with the length
     declaration = draw.library.layout().pcell_declaration("cmim")
     cap_params, plate_boxes = {}, {}
     for net, length in lengths.items():
@@ -1508,8 +1511,7 @@ def draw_bias(layout):
     spans = tie(legs + stack + [control] + switches + vcp_feed, n2_tracks)
     track(spans["ABNCTRL"][0], gate_middle, ctrl_y)
 
-    # fast VCP feed: NR up from n row 1 to XMR6, XMR5's gates to the switches' common strip on
-    # NFAST, and VCP down to XMR3's line in n row 1
+    # NR up to XMR6, NFAST from XMR5's gates to the switches' common strip, VCP down to XMR3's line
     nr_x = vcp_feed[0]["strips"][0][0]
     d.box("Metal1", nr_x - 0.08, vcp_feed[0]["top"] - 0.1, nr_x + 0.08, n2_tracks["NFAST"])
     d.via(nr_x, n2_tracks["NFAST"], "Metal1", "Metal3")
@@ -1587,7 +1589,7 @@ def draw_bias(layout):
     riser(vabn_x, vabn_y, p1_tracks["VABN"], [vabn_y, p1_tracks["VABN"]])
     track(spans["VABN"][1], vabn_x, p1_tracks["VABN"])
 
-    # XMB8: ABNCTRL up from its track, MODEB across from XMB7's gate in n row 2
+    # XMB8 takes ABNCTRL from its track below and MODEB from XMB7's gate in n row 2
     xmb8 = lower[-1]
     abnctrl_x = xmb8["strips"][1][0]
     d.via(abnctrl_x, p1 + 0.4, "Metal1", "Metal3")
@@ -1691,8 +1693,8 @@ def draw_bias(layout):
     d.via(vdd_trunk, p3_tracks["VDD"], "Metal2", "Metal3")
     track(spans["VDD"][1], vdd_trunk, p3_tracks["VDD"])
 
-    # DFAST: XMD5's gates up to the switches' common strip; their gates to MODE and MODEB below
-    # the strap, where the well tie row leaves Metal2 free
+    # DFAST from XMD5's gates up to the switches' common strip. The switches' own gates reach
+    # MODE and MODEB in Metal2 under the strap, over the well tie row.
     dfast_x = gate_of([run for run in runs if run["net"] == "DFAST"][0])
     d.via(dfast_x, runs[0]["y"], "Metal1", "Metal3")
     riser(dfast_x, runs[0]["y"], p3_tracks["DFAST"], [p3_tracks["DFAST"]])
@@ -1704,7 +1706,7 @@ def draw_bias(layout):
         track(trunk_x[net], x, y)
         d.via(trunk_x[net], y, "Metal2", "Metal3")
 
-    # XRS1 outside the well on the right, SBPS end at the bottom; it can grow by 15 % upwards
+    # XRS1 outside the well, SBPS end at the bottom, with room to grow by 15 % upwards
     rs1_x, rs1_length = 135.2, 28.75
     d.pcell("rppd", {"w": "2u", "l": "%gu" % rs1_length, "b": "0"}, rs1_x, p3_tracks["SBPS"] + 0.28)
     rs1_head = rs1_x + 1.0
