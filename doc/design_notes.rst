@@ -359,3 +359,183 @@ MODE itself. It now times the change from the measured MODE crossings, so a miss
 run. The noise bench was also checked for the rppd resistors, which .noise can leave silent: on the
 extracted core at tt every rppd piece contributes thermal and 1/f noise, 15 to 24 nV rms each
 from 100 Hz to 100 kHz against 11.4 uV in all, so they are negligible here.
+
+Revision B
+==========
+
+Revision B takes the signed-off core through the changes below, one at a time. Unless a note
+says otherwise, the figures are from the schematic, run through ``signoff sim ... --schematic``
+on a scratch copy of the tree with the change in place, and the "before" figure is the same
+bench on the tree just before it. The extracted figures of the finished core are in the README
+and the datasheet.
+
+Class-AB switches as transmission gates
+---------------------------------------
+The nMOS switches that pass VABN to ABNCTRL (XMB6, meerkat_bias) and to VABNF (XM13,
+meerkat_output) in fast mode have their gates at VDD and their bodies at VSS, so at 2.7 V and
+-40 C they sit below threshold with VABN at 1.5 to 1.9 V. VABN then crept towards its final value
+for about 10 us after EN, and the output stage ran below its quiescent current through a
+conversion. Each switch now has a pMOS beside it with its gate at MODEB (XMB8, XM15). The wakeup
+bench at ss_cold gave settle_vabn_ns = 9667 before and 848 after, with wake_fast_us 1.178 and
+1.175.
+
+Switch mirror ratio
+-------------------
+Most of the gm deviation came from the n-only range, where the n pair gave 1.21 to 1.39 times
+the p pair's gm at the same tail current. The switch mirror now gives the n pair 0.8 of the
+switched current (XM4 40 um, XM5 32 um, XM6 16 um, all 8 um fingers), which the layout can draw
+as whole fingers. The gm bench, worst corner of each mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch mirror ratio
+     - gm_dev_fast_pct
+     - gm_dev_slow_pct
+   * - 1.0 (the signed-off core)
+     - 14.5 (ff_hot)
+     - 19.0 (ff_hot)
+   * - 0.76
+     - 9.0 (ss_cold)
+     - 6.4 (ss_cold)
+   * - 0.78
+     - 8.4 (ss_cold)
+     - 7.6 (ff_hot)
+   * - 0.80
+     - 8.2 (ff_hot)
+     - 8.8 (ff_hot)
+
+What is left is the hump at the hand-over, where both pairs conduct, and the slope of the n-only
+range in slow mode, where the switch mirror's output resistance lets the n tail grow with the
+common mode. The latter is why the switch mirror stays at 2 um (next note but three).
+
+Flicker noise of the bottom mirror and the top sources
+------------------------------------------------------
+At tt in fast mode the input noise at 1 kHz was 117.0 nV/rtHz, 78 % of the power from the bottom
+mirror XM8/XM9 of meerkat_summing, 13 % from the p pair and 9 % from the top sources (noise bench
+with the contributions summed by device). Rppd degeneration under the mirror does most of the
+work, but its drop raises PP unless the mirror gives up the same drop, and P3 of the design
+review leaves PP only about 37 mV to rise at ff_hot with the input at 0 V (PP 0.336 V against a
+p pair VSG of 0.503 V less 4 UT). The mirror devices are now 240 um by 1 um, near weak inversion,
+with 8.3 kOhm of rppd under each (0.17 V at 40 uA), and the fast-mode VCN shift is 30 mV larger.
+The top sources and their VBPS diode carry about 70 mV of degeneration each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Fast, 1 kHz
+     - Fast, 100 kHz
+     - Slow, 1 kHz
+     - Slow, 100 kHz
+   * - before
+     - 117.0
+     - 22.3
+     - 156.8
+     - 55.5
+   * - mirror degenerated, 240 um by 1 um
+     - 62.8
+     - 17.6
+     - 123.3
+     - 53.9
+   * - top sources degenerated as well
+     - 55.0
+     - 16.5
+     - 120.9
+     - 54.6
+
+Figures in nV/rtHz at tt. The first attempt at the top sources left their VBPS diode
+undegenerated, so the sources ran at 13 uA against 23 uA at ff_hot and the supply current rose
+by 250 uA; the diode now has its own rppd in the same ratio. With the changes, at ff_hot in fast
+mode with the input at 0 V, PP is 0.367 V and the p pair's VSG 0.503 V, so its VSD is 0.136 V,
+4.2 UT. The mirror keeps 57 mV above its VDSsat at ff_hot with the follower at mid-supply, and
+the fast-mode p pair near 0 V is what now dominates the noise at 1 kHz (57 %).
+
+VCN leg eight times stronger in fast mode
+-----------------------------------------
+The 10 mV step settled to 0.1 % in 181.7 ns at tt, with a tail from VCN behind about 212 kOhm.
+Fast mode now adds 14 uA to the VCN leg from its own feed diode (XMD5, gated through XMD6 and
+XMD7), with the diode XMD1 eight times wider and an eighth of the shift resistance, so VCN still
+rises ahead of VABP after EN and slow mode draws nothing more. Settling at tt went to 133.5 ns.
+
+VCP leg eight times stronger in fast mode
+-----------------------------------------
+After the changes above the wakeup bench found VCP the last node to settle, 1.38 to 1.69 us after
+EN, against the 1.5 us that every bias node must meet. VCP sits behind its diode and 150 kOhm of
+rppd with the gates of both top cascodes on it, about 385 ns of time constant. Its leg gets the
+same treatment as VCN's, 14 uA more in fast mode from the root through a gated mirror (XMR5 to
+XMR7), a diode eight times wider and an eighth of the resistance. VCP then settled in 0.60 to 0.88
+us at the four corners, and wake_fast_us fell from 1.03 to 0.78 at tt.
+
+Adders at 1 um with their diode at In/2
+---------------------------------------
+With VCN and VCP fast, the settling at ss_hot was still 306 ns against 98 ns at tt. The error
+was a tail of 28 uV at 350 ns. At ss_hot the follower at mid-supply sits in the hand-over, so a
+10 mV step moves the tail's split between the pairs, and the switch-mirror and adder nodes, which
+carry only part of In there, settle slowly. Holding SWD with 100 pF in a scratch copy gave
+114 ns, and holding VBPA 155 ns. Shortening the switch mirror alone to 1 um gave 297 ns, and
+shortening the adders too 172 ns, but the 1 um switch mirror raised the slow-mode gm deviation
+to 15.0 % at ff_hot through its lower output resistance. The switch mirror is back at 2 um, and
+the adder diode XM9 and the adders XM10 and XM11 are 40 um by 1 um, with XM6 feeding the diode
+In/2 instead of In/4. Settling came to 98, 86, 148 and 105 ns at tt, ss_cold, ss_hot and ff_hot,
+the gm deviation to 8.3 % fast and 8.8 % slow at its worst, and the supply current rises by about
+5 uA in fast mode at the top of the range.
+
+Compensation returned towards VSS
+---------------------------------
+The cascode capacitors were split equally between CCP (NP, which follows VDD) and CCN (PP, which
+follows VSS), so above the dominant pole OUT followed half of any ripple on VDD, and PSRR from
+VDD at 100 kHz was the loop gain plus 6 dB. Moving capacitance to CCN raises it by the ratio, but
+the gain margin falls with the input near VDD, where the n pair drives the top cascodes alone and
+the NP side loses its damping. Slow mode has plain Miller capacitors at GP and GN, and with both
+on GN it lost its margin near VDD entirely, where GN falls away from GP when the output sources
+the load (the slow-mode minimum-current note). The attempts, fast-mode share on the VDD side x,
+the slow pair as given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - PSRR VDD 100 kHz fast / slow (dB, tt)
+     - Worst gain margin fast / slow (dB)
+   * - x = 0.5, slow 0.5 (before)
+     - 44.3 / 21.6
+     - 12.4 / 16.0
+   * - x = 0, slow pair on GN only
+     - 68.9 / 55.5
+     - 7.0 / -16.6 (slow unstable near VDD)
+   * - x = 0.05, slow 0.25
+     - 60.5 / 31.5
+     - 6.6 / 14.2
+   * - x = 0.1, slow 0.25
+     - 56.4 / 30.3
+     - 8.3 / 14.6
+   * - x = 0.25, slow 0.25 (taken)
+     - 49.9 / 27.4
+     - 10.2 / 16.1
+
+The gain-margin figures are with the noise and VCN changes in place, which cost about 1.5 dB at
+x = 0.1. The targets of 60 dB in fast mode and 40 dB in slow mode are not met. The best figure
+that keeps the gain margin at 10 dB is 49.9 dB in fast mode and 27.4 dB in slow mode, and PSRR
+from VSS is then 41.2 and 18.2 dB. A scratch copy with VCP held to VSS by 1 uF, at the equal split,
+gave 53.8 dB, so NP following VDD through VCP is part of the path, but holding VCP at 100 kHz
+behind its 20 kOhm would take well over 80 pF.
+
+The unequal split has a cost at wake-up. CCN rises from its VSS clamp and CCP falls from its VDD
+clamp by about the same 0.3 V, which cancelled with equal capacitors. With three quarters on CCN
+the output's excursion after EN at ss_cold is 341 mV against 158 mV with the equal split and the
+other changes in place, with about the same peak supply current (1.50 and 1.46 mA, wk scratch
+bench, a copy of the wakeup bench that saves GP, GN, NP and PP). Taking out the CCN clamp
+changed nothing. The macro still wakes inside 1 us.
+
+Slow-mode class-AB minimum current: the supply-side clamp
+---------------------------------------------------------
+The open note above proposed a clamp from VDD into GN. It was tried as an nMOS with its drain at
+VDD, its source at GN and its gate at VABN in slow mode (VSS in fast mode, through a transmission
+gate), so it conducts when GN falls below the control nMOS's level. At 0.5 um by 4 um the bottom
+cascode's margin with OUT high in slow mode went from -89 to +17 mV at ss_hot and from -121 to
+-39 mV at ff_hot (``make size MODE=slow``), and at 4 um by 4 um to positive margins at both, but
+the clamp conducts at rest too, as a source follower onto GN. With the small clamp the slow-mode
+gain at ff_hot and mid-supply fell from 92.9 to 25.5 dB (bench loop), and with the large one the
+slow-mode supply current at the top of the range rose from 42 to 64 uA. It was taken out, and the
+note stays open.
