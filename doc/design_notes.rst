@@ -417,7 +417,7 @@ with the contributions summed by device). Rppd degeneration under the mirror doe
 work, but its drop raises PP unless the mirror gives up the same drop, and P3 of the design
 review leaves PP only about 37 mV to rise at ff_hot with the input at 0 V (PP 0.336 V against a
 p pair VSG of 0.503 V less 4 UT). The mirror devices are now 240 um by 1 um, near weak inversion,
-with 8.3 kOhm of rppd under each (0.17 V at 40 uA), and the fast-mode VCN shift is 30 mV larger.
+with 4.2 kOhm of rppd under each (0.17 V at 40 uA), and the fast-mode VCN shift is 30 mV larger.
 The top sources and their VBPS diode carry about 70 mV of degeneration each.
 
 .. list-table::
@@ -449,7 +449,7 @@ undegenerated, so the sources ran at 13 uA against 23 uA at ff_hot and the suppl
 by 250 uA; the diode now has its own rppd in the same ratio. With the changes, at ff_hot in fast
 mode with the input at 0 V, PP is 0.367 V and the p pair's VSG 0.503 V, so its VSD is 0.136 V,
 4.2 UT. The mirror keeps 57 mV above its VDSsat at ff_hot with the follower at mid-supply, and
-the fast-mode p pair near 0 V is what now dominates the noise at 1 kHz (57 %).
+the p pair now gives most of the fast-mode noise at 1 kHz (57 % at tt).
 
 VCN leg eight times stronger in fast mode
 -----------------------------------------
