@@ -723,7 +723,7 @@ def draw_comp(layout):
     # Capacitor lengths in um, all at one width. Each column holds one pair, its VDD-side
     # capacitor on top, and a pair adds up to 86.4 um.
     width = 43.2
-    lengths = {"CCP": 21.6, "CCN": 64.8, "CPSLOW": 21.6, "CNSLOW": 64.8}
+    lengths = {"CCP": 32.4, "CCN": 54.0, "CPSLOW": 21.6, "CNSLOW": 64.8}
     pair = 86.4
 
     # top plates inside MIM, read from the kit's own variants, whose inset varies with the length

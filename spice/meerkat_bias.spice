@@ -62,14 +62,14 @@ XMD0 VCN VCNREF VDD VDD sg13_hv_pmos w=4u l=1u
 XMD5 VCN DFAST VDD VDD sg13_hv_pmos w=28u l=1u ng=4
 XMD6 DFAST MODEB VCNREF VDD sg13_hv_pmos w=2u l=0.45u
 XMD7 DFAST MODE VDD VDD sg13_hv_pmos w=2u l=0.45u
-XMD1 VCN VCN RCN VSS sg13_hv_nmos w=38.4u l=1u ng=4
-XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=9.6u l=1u
+XMD1 VCN VCN RCN VSS sg13_hv_nmos w=38.4u l=1u ng=8
+XMD2 CNSLOW VCN RCN VSS sg13_hv_nmos w=9.6u l=1u ng=2
 XMD3 CNSLOW MODEB VCN VSS sg13_hv_nmos w=2u l=0.45u
 
 * shift 0.33 V at 16 uA in fast mode, which leaves room for the bottom mirror's degeneration,
 * and 0.25 V at 2 uA in slow mode
 XRCN0 RCN RCN1 VSS rppd w=0.5u l=39.6u
-XMCNR RCN1 MODE VSS VSS sg13_hv_nmos w=8u l=0.45u
+XMCNR RCN1 MODE VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 XRCN1 RCN1 VSS VSS rppd w=0.5u l=204u
 
 * VABP stack: output-pMOS replica and control-pMOS replica in its own well; the replica

@@ -1,12 +1,12 @@
 * meerkat_comp: cascode Miller capacitors, with plain Miller capacitors added in slow mode
 .subckt meerkat_comp OUT CCP CCN GP GN MODE MODEB EN ENB VDD VSS
 
-* 5.6 pF to the cascode sources, bottom plates on OUT, the stiffest node. A quarter returns at
-* CCP, which follows VDD, and three quarters at CCN, which follows VSS, so less supply ripple
-* reaches OUT; with less than a quarter at CCP the gain margin fell under 10 dB with the input
-* near VDD, where the n pair drives the top cascodes alone.
-XC0 CCP OUT cap_cmim w=43.2u l=21.6u
-XC1 CCN OUT cap_cmim w=43.2u l=64.8u
+* 5.6 pF to the cascode sources, bottom plates on OUT, the stiffest node. 2.1 pF returns at
+* CCP, which follows VDD, and 3.5 pF at CCN, which follows VSS, so less supply ripple reaches
+* OUT. With a quarter or less at CCP the extracted core's gain margin fell under 10 dB with the
+* input near VDD, where the n pair drives the top cascodes alone.
+XC0 CCP OUT cap_cmim w=43.2u l=32.4u
+XC1 CCN OUT cap_cmim w=43.2u l=54u
 
 * Slow-mode pair, switched in at the output gates. Returned at the cascode sources as well,
 * it closed an inner loop through the cascodes' small slow-mode gm that rang at 15 to 25 MHz

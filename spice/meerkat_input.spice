@@ -25,7 +25,7 @@ XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
 * In/2 back into each top node, so the floating branches carry a constant current. A small
 * step at the hand-over moves the split, and with the diode at In/4 and 2 um devices VBPA
 * left a 30 uV tail in the settling at ss_hot, so the diode runs at In/2 and all three at 1 um.
-XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
-XM10 NP VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
-XM11 NM VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=8
+XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
+XM10 NP VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
+XM11 NM VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
 .ends meerkat_input
