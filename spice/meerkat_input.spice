@@ -1,5 +1,5 @@
 * meerkat_input: complementary pairs with constant-gm current switching
-.subckt meerkat_input INP INN VBPT VSW VBPA NP NM PP PM VDD VSS
+.subckt meerkat_input INP INN VBPT VSW VBPA NP NM PP PM ENB VDD VSS
 
 * Tail, 32 uA fast and 3.2 uA slow, same density as the scaled root. The fast-mode gain
 * margin goes as the cascodes' gm over the input gm, so the tail was cut from 40 uA.
@@ -28,4 +28,10 @@ XM8 NM INN NT VSS sg13_hv_nmos w=90u l=1u ng=9
 XM9 VBPA VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
 XM10 NP VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
 XM11 NM VBPA VDD VDD sg13_hv_pmos w=40u l=1u ng=4
+
+* Power-down clamps on the tail node and the switch-mirror gate. Left free, both kept their
+* enabled levels through power-down, and at the next wake-up the input stage conducted ahead of
+* the top sources, with both output devices on.
+XM12 PT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XM13 SWD ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends meerkat_input
