@@ -519,14 +519,18 @@ the slow pair as given:
    * - x = 0.1, slow 0.25
      - 56.4 / 30.3
      - 8.3 / 14.6
-   * - x = 0.25, slow 0.25 (taken)
+   * - x = 0.25, slow 0.25
      - 49.9 / 27.4
      - 10.2 / 16.1
 
 The gain-margin figures are with the noise and VCN changes in place, which cost about 1.5 dB at
-x = 0.1. The targets of 60 dB in fast mode and 40 dB in slow mode are not met. The best figure
-that keeps the gain margin at 10 dB is 49.9 dB in fast mode and 27.4 dB in slow mode, and PSRR
-from VSS is then 41.2 and 18.2 dB. A scratch copy with VCP held to VSS by 1 uF, at the equal split,
+x = 0.1. Drawn and extracted, x = 0.25 gave a fast-mode gain margin of 9.0 dB at ss_cold and
+9.5 dB at tt (bench loop on the extracted core), so the core now has x = 0.375 (2.1 pF at CCP,
+3.5 pF at CCN) with the slow pair at 0.25. That gave 10.1 to 11.7 dB over the corners, and PSRR
+from VDD at 100 kHz of 46.6 dB in fast mode and 25.2 dB in slow mode at tt, with 42.8 and 18.6 dB
+from VSS (extracted, scratch copy, ``signoff sim`` of benches loop and rejection). The targets of
+60 dB in fast mode and 40 dB in slow mode are not met after the three recorded attempts above.
+The datasheet gives the figures of the finished core. A scratch copy with VCP held to VSS by 1 uF, at the equal split,
 gave 53.8 dB, so NP following VDD through VCP is part of the path, but holding VCP at 100 kHz
 behind its 20 kOhm would take well over 80 pF.
 
@@ -535,7 +539,8 @@ clamp by about the same 0.3 V, which cancelled with equal capacitors. With three
 the output's excursion after EN at ss_cold is 341 mV against 158 mV with the equal split and the
 other changes in place, with about the same peak supply current (1.50 and 1.46 mA, wk scratch
 bench, a copy of the wakeup bench that saves GP, GN, NP and PP). Taking out the CCN clamp
-changed nothing. The macro still wakes inside 1 us.
+changed nothing. At x = 0.375 the extracted core gives 248 mV at ss_cold. The macro still wakes
+inside 1 us.
 
 Slow-mode class-AB minimum current: the supply-side clamp
 ---------------------------------------------------------
@@ -548,3 +553,48 @@ the clamp conducts at rest too, as a source follower onto GN. With the small cla
 gain at ff_hot and mid-supply fell from 92.9 to 25.5 dB (bench loop), and with the large one the
 slow-mode supply current at the top of the range rose from 42 to 64 uA. It was taken out, and the
 note stays open.
+
+Ringing at the start of a falling full-range step
+-------------------------------------------------
+A follower step from VDD - 0.3 V to 0.3 V in fast mode rebounds by 185, 61, 109 and 206 mV at tt,
+ss_cold, ss_hot and ff_hot on the schematic of the signed-off core, and by 106 mV at ff_hot on its
+extraction, while rising steps move back by under 1 mV. The device currents (scratch deck on the
+schematic at ff_hot, largest step 0.5 ns) give the cause. When INP falls by 3 V in 10 ns, the
+p pair's tail node PT must follow it down by 0.85 V (ss_cold) to 2.36 V (ff_hot). The charge on
+the gate of the input device that is off (gate at INN, source and well at PT) leaves through the
+one that is on, 354 uA at the peak against a 34 uA tail, and most of it lands in the cascode
+capacitor at PP. PP rises from 0.32 to 0.9 V, and the bottom cascode XM7 carries nothing for
+38 ns. GN overshoots and OUT falls at about 35 V/us, which pulls NP down through the other
+cascode capacitor and cuts off the top cascode XM3 as well. GP sags, both output devices carry
+1.8 to 2.0 mA, and with both output-side cascodes switching off in turn the inner loops have no
+damping and ring at 31 to 40 MHz. A rising step is clean because the slewing cascodes then carry
+the top-source current plus half the tail, about 41 uA, against 7 uA when falling.
+
+Three fixes were tried on the schematic. nMOS diodes from PP and PM to VSS (80 um by 0.5 um) held
+the rebound to 97 mV at ff_hot, but their leakage at rest took the slow-mode gain at ff_hot from
+102 to 71 dB. All the cascode capacitance at PP cut the falling rebound to 10 to 83 mV but made
+rising steps ring (up to 271 mV) and left 6 to 7 dB of gain margin. Top sources at about 40 uA
+moved the class-AB point and made ff_hot worse (265 mV). None is in the circuit, and the datasheet
+gives the rebound in both directions at every corner (bench steps). The lever left is the gate
+charge of the off input device landing on PT.
+
+Wake-up soon after power-down
+-----------------------------
+With EN high long enough for the macro to settle, then low for 50 ns and high again, the
+extracted signed-off core at ss_cold moved OUT by 451 mV with a supply peak of 1.75 mA, against
+185 mV and 1.23 mA for a first wake-up. Starting from power-down, a 300 ns pulse and a 50 ns gap
+give a clean wake-up, because the bias nodes never leave their rails. The cause is in the input
+stage, not in the order of the bias nodes (VCN and VABN still came up ahead of VABP and VBPS).
+The tail node PT and the mirror gates LN and SWD had no power-down clamp and kept their enabled
+levels (PT 1.99 V, LN 0.67 V, SWD 0.61 V at ss_cold), losing only 20 to 40 mV a decade of time.
+At the next wake-up the input stage conducted as soon as the tail came on, about 200 ns before the
+top sources and the adders, so both output-side cascodes carried nothing, GP and GN were held
+only by the class-AB control, and both output devices reached 1.2 to 1.3 mA. No off time from
+50 ns to 20 us gave a clean wake-up at any corner. Resetting PT, LN and SWD in a scratch deck
+while EN was low brought it back, and nMOS clamps from the three nodes to VSS at ENB (XM12 and
+XM13 of meerkat_input, XM10 of meerkat_summing) keep a re-wake after 10 ns to 20 us within 7 % of
+a first wake-up's dip and 3 % of its peak supply at every corner (schematic of the signed-off
+core with the clamps), at no cost to the loop, the quiescent current or the rebound above. Note
+that the wakeup bench's first wake-up starts with PT at 0 V only through the 1 TOhm shunts.
+Without them the power-down operating point at ss_cold leaves PT at 1.48 V, so before the clamps
+most wake-ups in use looked like this case.
