@@ -5,7 +5,9 @@ The plan of meerkat-drive was reviewed before any circuit was drawn. The reviewe
 specification and the plan, and they worked each case by hand. A second reading of the plan added
 two cases (C1 and C2), a review of the first whole circuit added R13 to R16, a review of the plan
 for the drawn core and the model added R17 to R20, and runs at limits, faults and mode changes on
-the first circuit added R21 to R23. The table keeps every finding, the fix that the circuit, the
+the first circuit added R21 to R23. The review of the signed-off core added F1 to F7, and the review
+of the plan for revision B added P3 and P6 (the rest of that review belongs to the gain stage,
+which is not built yet). The table keeps every finding, the fix that the circuit, the
 benches or the layout carry now, and the row or run that covers it. Where the circuit moved away
 from the plan's fix, the entry says so. Figures of the rows are in the README, and the failures met
 on the way, with their figures, are in the design notes.
@@ -193,3 +195,65 @@ on the way, with their figures, are in the design notes.
      - low
      - The datasheet gives the largest load for 45 degrees at every corner, in both modes.
      - the datasheet's cload bench, and the model bench's 100 pF comparison
+   * - F1
+     - The nMOS-only switches into ABNCTRL and VABNF sit below threshold at ss_cold, so VABN
+       creeps for about 10 us after EN and the output stage runs low through a conversion.
+     - medium
+     - Both switches are transmission gates. The VCP and VCN legs were made eight times stronger
+       in fast mode as well, so every class-AB and cascode bias node settles within 1.5 us.
+     - drift_mv of bench wakeup at every corner, with a 40 us record, and the datasheet
+   * - F2
+     - The bottom mirror's flicker noise sets the input noise, 117 nV/rtHz at 1 kHz in fast mode.
+     - medium
+     - Rppd degeneration of the bottom mirror, with the mirror near weak inversion so that the
+       drop fits under PP, and of the top sources and their bias diode.
+     - the datasheet's noise figures and the noise bench's three largest contributors
+   * - F3
+     - Slow-mode PSRR of 21 dB at 100 kHz, because Cc is split equally between nodes that follow
+       VDD and VSS.
+     - medium
+     - The cascode capacitors split 2.1 pF to 3.5 pF towards VSS and the slow pair a quarter to
+       three quarters. Further towards VSS the gain margin fell under 10 dB; the 60 and 40 dB
+       targets are not met (design notes, three attempts).
+     - the datasheet's rejection figures, both rails, and the gain margins of bench loop
+   * - F4
+     - The VCN doublet doubles the fast-mode 0.1 % settling (172 ns at tt).
+     - medium
+     - The VCN leg is eight times stronger in fast mode only, fed from its own diode so VCN still
+       rises first. The adders run at 1 um with their diode at In/2, which removed a second tail
+       at the hand-over at ss_hot.
+     - settle_macro_ns of bench model at every corner, and the datasheet
+   * - F5
+     - The switch mirror's ratio gives the n-only range 1.2 to 1.4 times the p-only gm.
+     - low
+     - The switch mirror at 0.8. The datasheet gives the offset at 0.3 V, mid-supply and
+       VDD - 0.3 V of common mode.
+     - stretch rows gm_flat_fast and gm_flat_slow at every corner, and the datasheet's offsetcm
+       bench
+   * - F6
+     - A falling full-range step in fast mode rings at 31 to 40 MHz and rebounds by up to 106 mV
+       (extracted, ff_hot).
+     - medium
+     - Cause found with the device currents (design notes): the off input device's gate charge
+       lands on PP through the on device and cuts off both output-side cascodes. Three fixes cost
+       a row or made rising steps ring, so none is made; the datasheet gives the rebound.
+     - rebound figures of the datasheet's steps bench at every corner
+   * - F7
+     - Re-enabling soon after power-down doubles the wake-up dip at ss_cold.
+     - medium
+     - PT, LN and SWD kept their enabled levels through power-down; they now have power-down
+       clamps, and a re-wake after 50 ns is as clean as a first wake-up.
+     - the datasheet's pulses bench at every corner
+   * - P3
+     - Raising the VCN shift for the noise fix puts the p pair in triode near 0 V of input at
+       ff_hot.
+     - medium to high
+     - The mirror's degeneration fits mostly under PP; the fast-mode VCN shift rose by 30 mV, so
+       the p pair keeps 4.2 UT at ff_hot with the input at 0 V.
+     - the input pairs' VSD in ``make size`` at ss_cold and ff_hot, and row gm_flat_fast at
+       ff_hot
+   * - P6
+     - PSRR from both rails can't both rise by returning Cc to one rail.
+     - low
+     - The datasheet gives PSRR from VSS beside PSRR from VDD.
+     - the datasheet's rejection bench
