@@ -1,5 +1,6 @@
 import pytest
 
+from meerkat import datasheet
 from meerkat.datasheet import DatasheetError, figures_of, number, table
 
 LOG = """Circuit: meerkat_opamp noise
@@ -30,3 +31,39 @@ def test_number_and_table():
     assert number(0.0123456) == "0.0123"
     assert number(12345.6) == "12346"
     assert table(["a", "b"], [[1, 2]]) == "| a | b |\n|---|---|\n| 1 | 2 |"
+
+
+def write_rejection_logs(root, skip=None):
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = root / "datasheet.sim.rejection" / "spec" / "rejection" / corner
+        folder.mkdir(parents=True)
+        lines = []
+        for mode_index, mode in enumerate(datasheet.MODES):
+            for frequency, base in (("1k", 90), ("100k", 40)):
+                for offset, name in enumerate(("cmrr", "psrr", "psrrn")):
+                    figure = f"{name}_{frequency}_{mode}_db"
+                    if figure != skip:
+                        lines.append(f"{figure} = {base - 10 * offset - 5 * mode_index - index}")
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_rejection_rows_give_psrr_from_both_rails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "SIGNOFF", tmp_path)
+    datasheet.bench_figures.cache_clear()
+    write_rejection_logs(tmp_path)
+    rows = {row[0]: row[2:] for row in datasheet.rejection_rows()}
+    assert rows["PSRR from VDD at 100kHz, slow mode"] == ["25", "24", "23", "22"]
+    assert rows["PSRR from VSS at 100kHz, slow mode"] == ["15", "14", "13", "12"]
+    assert rows["PSRR from VSS at 1kHz, fast mode"] == ["70", "69", "68", "67"]
+    labels = [row[0] for row in datasheet.rejection_rows()]
+    assert labels.index("PSRR from VSS at 1kHz, fast mode") == labels.index("PSRR from VDD at 1kHz, fast mode") + 1
+    datasheet.bench_figures.cache_clear()
+
+
+def test_rejection_rows_fail_without_psrr_from_vss(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "SIGNOFF", tmp_path)
+    datasheet.bench_figures.cache_clear()
+    write_rejection_logs(tmp_path, skip="psrrn_100k_slow_db")
+    with pytest.raises(DatasheetError, match="psrrn_100k_slow_db"):
+        datasheet.rejection_rows()
+    datasheet.bench_figures.cache_clear()

@@ -270,6 +270,21 @@ def per_corner(run, bench, name, scale=1.0, digits=3):
     return [number(figure(run, bench, corner, name) * scale, digits) for corner in CORNERS]
 
 
+def rejection_rows():
+    """CMRR, then PSRR from VDD and from VSS side by side, at 1 kHz and 100 kHz in both modes."""
+    rows = []
+    for mode in MODES:
+        for frequency in ("1k", "100k"):
+            rows.append([f"CMRR at {frequency}Hz, {mode} mode", "dB"]
+                        + per_corner("datasheet.sim.rejection", "rejection", f"cmrr_{frequency}_{mode}_db"))
+    for mode in MODES:
+        for frequency in ("1k", "100k"):
+            for name, label in (("psrr", "PSRR from VDD"), ("psrrn", "PSRR from VSS")):
+                rows.append([f"{label} at {frequency}Hz, {mode} mode", "dB"]
+                            + per_corner("datasheet.sim.rejection", "rejection", f"{name}_{frequency}_{mode}_db"))
+    return rows
+
+
 def build():
     checkout = run_name()
     plt = plotting()
@@ -337,11 +352,8 @@ def build():
         for frequency in ("1k", "100k"):
             add(f"Input noise at {frequency}Hz, {mode} mode (.noise estimate)", "nV/rtHz",
                 per_corner("datasheet.sim.noise", "noise", f"noise_{frequency}_{mode}_nv"), "datasheet")
-    for figure_name, label in (("cmrr", "CMRR"), ("psrr", "PSRR from VDD")):
-        for mode in MODES:
-            for frequency in ("1k", "100k"):
-                add(f"{label} at {frequency}Hz, {mode} mode", "dB",
-                    per_corner("datasheet.sim.rejection", "rejection", f"{figure_name}_{frequency}_{mode}_db"), "datasheet")
+    for row in rejection_rows():
+        add(row[0], row[1], row[2:], "datasheet")
 
     kick = {name: per_corner("datasheet.sim.kick", "kick", name)
             for name in ("kick_to_slow_mv", "kick_to_fast_mv", "recover_to_slow_us", "recover_to_fast_us")}
