@@ -1,7 +1,7 @@
 # Datasheet: the figures that no row gates, on the extracted core at every corner, then
 # doc/datasheet.md and its plots from these runs, the last make signoff and the long record
 
-DATASHEET_BENCHES := supply noise rejection cload kick steps swingload
+DATASHEET_BENCHES := supply noise rejection cload kick steps pulses swingload
 
 .PHONY: datasheet datasheet-runs
 datasheet-runs: venv layout
