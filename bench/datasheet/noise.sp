@@ -30,6 +30,7 @@ xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 
 .control
 set num_threads=1
+set filetype=binary
 foreach mode fast slow
   alterparam speed = $mode
   reset
@@ -45,6 +46,13 @@ foreach mode fast slow
   let noise_1k_{$mode}_nv = density[40]
   let noise_100k_{$mode}_nv = density[80]
   print noise_1k_{$mode}_nv noise_100k_{$mode}_nv
+
+  * Each device's contribution at 1, 10 and 100 kHz, for the post step that names the
+  * largest ones. With one point a summary the density plot holds a vector for every
+  * device and for each of its generators.
+  noise v(out) vin dec 1 1k 100k 1
+  setplot previous
+  write noise_{$mode}.raw
 end
 .endc
 

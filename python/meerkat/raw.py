@@ -82,8 +82,12 @@ class _Reader:
         return self.pos < len(self.blob)
 
 
-def read_raw_plots(path):
-    """Read every plot of an ngspice raw file, in file order."""
+def read_raw_plots(path, repeated_names=False):
+    """Read every plot of an ngspice raw file, in file order.
+
+    A noise analysis with device contributions names some generators twice, so repeated_names
+    lets a name stand more than once; looking it up by name then gives its first column.
+    """
     path = Path(path)
     try:
         blob = path.read_bytes()
@@ -97,13 +101,13 @@ def read_raw_plots(path):
     reader = _Reader(path, blob)
     plots = []
     while reader.skip_blank():
-        plots.append(_read_plot(reader, len(plots) + 1))
+        plots.append(_read_plot(reader, len(plots) + 1, repeated_names))
     return plots
 
 
-def read_raw(path):
+def read_raw(path, repeated_names=False):
     """Read an ngspice raw file that holds exactly one plot."""
-    plots = read_raw_plots(path)
+    plots = read_raw_plots(path, repeated_names)
     if len(plots) > 1:
         names = ", ".join(plot.plotname for plot in plots)
         raise RawFileError(
@@ -112,7 +116,7 @@ def read_raw(path):
     return plots[0]
 
 
-def _read_plot(reader, number):
+def _read_plot(reader, number, repeated_names=False):
     where = f"plot {number}"
 
     # header up to Variables:
@@ -145,7 +149,7 @@ def _read_plot(reader, number):
     is_complex = _read_flags(reader, where, header["flags"])
     variables = _read_count(reader, where, "No. Variables", header["no. variables"], 1)
     points = _read_count(reader, where, "No. Points", header["no. points"], 0)
-    names, types = _read_variables(reader, where, variables, rest)
+    names, types = _read_variables(reader, where, variables, rest, repeated_names)
 
     # data section
     line = reader.next_filled_line()
@@ -194,8 +198,9 @@ def _read_count(reader, where, label, text, least):
     return count
 
 
-def _read_variables(reader, where, count, rest):
+def _read_variables(reader, where, count, rest, repeated_names=False):
     names = []
+    seen = set()
     types = []
     pending = rest.strip()
     for index in range(count):
@@ -208,12 +213,15 @@ def _read_variables(reader, where, count, rest):
                 f"{where}: Variables: lists {index} of the {count} variables "
                 "that No. Variables: gives"
             )
-        words = line.split()
-        if len(words) < 3 or words[0] != str(index):
+        # ngspice separates the fields with tabs, and a noise generator's name can hold spaces
+        text = line.strip()
+        words = text.split("\t") if "\t" in text else text.split()
+        if len(words) < 3 or words[0].strip() != str(index) or not words[1].strip():
             reader.fail(f"{where}: bad line for variable {index}: {line.strip()!r}")
-        name = words[1].lower()
-        if name in names:
+        name = words[1].strip().lower()
+        if name in seen and not repeated_names:
             reader.fail(f"{where}: variable {name!r} is listed twice")
+        seen.add(name)
         names.append(name)
         types.append(words[2].lower())
     return names, types
