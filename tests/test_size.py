@@ -84,3 +84,46 @@ def test_values_file_must_parse(tmp_path):
     bad.write_text("v(out) = 1.65\nError: no such vector\n")
     with pytest.raises(size.SizeError, match="bad.values:2"):
         size.read_values(bad)
+
+
+def pair_values(report, point, pair_on, vds):
+    """Operating-point values of one end point: the conducting pair at 20 uA a device."""
+    values = {"v(out)": point.vin, "i(vdd)": -1e-4, "@i1[current]": 5e-6}
+    for pair, _, paths in size.PAIRS:
+        for offset, path in enumerate(paths):
+            on = pair == pair_on
+            device = report.devices[path]
+            get = {"ids": 20e-6 if on else 1e-9, "gm": 3e-4, "vds": vds + 0.01 * offset, "vdss": 0.1,
+                   "vgs": 0.6, "sdint": 1}
+            for name, value in get.items():
+                values[size.device_vector(path, device, name)] = value
+    return size.OperatingPoint(point, values, report.devices)
+
+
+def test_pair_section_names_the_conducting_pair():
+    report = size.Report("fast", CASES / "gmid", spice_dir=Path(__file__).resolve().parents[1] / "spice")
+    corner = size.EXTREMES[2]
+    points = size.end_points(corner, corner.name)
+    assert [round(point.vin, 3) for point in points.values()] == [0, 0.031, 3.569, 3.6]
+    ops = {"0": pair_values(report, points["0"], "p pair", 0.04),
+           "31m": pair_values(report, points["31m"], "p pair", 0.25),
+           "vdd-31m": pair_values(report, points["vdd-31m"], "n pair", 0.3),
+           "vdd": pair_values(report, points["vdd"], "n pair", 0.5)}
+    text = report.pair_section({corner.name: ops})
+    rows = {(words[0], words[3]): words[4:] for words in map(str.split, text.splitlines())
+            if words and words[0].startswith("xin.")}
+    assert rows["xin.xm1", "VSD"] == ["0.040", "0.250", "off", "off"]
+    assert rows["xin.xm2", "VSD"][:2] == ["0.050", "0.260"]
+    assert rows["xin.xm1", "VSD-VSDsat"] == ["-0.060", "<", "0.150", "off", "off"]
+    assert rows["xin.xm7", "VDS"] == ["off", "off", "0.300", "0.500"]
+    assert rows["xin.xm8", "VDS-VDSsat"] == ["off", "off", "0.210", "0.410"]
+
+
+def test_pair_section_needs_every_value():
+    report = size.Report("fast", CASES / "gmid", spice_dir=Path(__file__).resolve().parents[1] / "spice")
+    corner = size.EXTREMES[0]
+    points = size.end_points(corner, corner.name)
+    ops = {key: pair_values(report, point, "p pair", 0.2) for key, point in points.items()}
+    del ops["vdd"].values[size.device_vector("xin.xm8", report.devices["xin.xm8"], "ids")]
+    with pytest.raises(size.SizeError, match="xin.xm8"):
+        report.pair_section({corner.name: ops})

@@ -55,6 +55,11 @@ BRANCHES = (
     ("output nMOS", ("xout.xm3", "xout.xm7")),
 )
 
+# Input pairs, shown at the ends of the input range at the corners where the pairs lose headroom
+PAIRS = (("p pair", "VSD", ("xin.xm1", "xin.xm2")), ("n pair", "VDS", ("xin.xm7", "xin.xm8")))
+PAIR_CORNERS = ("ss_cold", "ff_hot")
+END_OFFSET = 0.031
+
 # class-AB references: output replica, control replica, current source
 AB_STACKS = (
     ("VABP", ("xbias.xma0", "xbias.xma3", "xbias.xma4")),
@@ -392,6 +397,13 @@ def follower_points(corner, prefix):
     }
 
 
+def end_points(corner, prefix):
+    """Follower input at either rail and 31 mV inside it, load returned to VDD/2."""
+    middle = corner.vdd / 2
+    levels = {"0": 0.0, "31m": END_OFFSET, "vdd-31m": corner.vdd - END_OFFSET, "vdd": corner.vdd}
+    return {key: Point(f"{prefix}_in_{key}", corner, vin, middle) for key, vin in levels.items()}
+
+
 # Text tables
 
 def text_table(headers, rows, indent="  "):
@@ -487,8 +499,10 @@ class Report:
             "high": Point("tt_quiet_high", TYPICAL, TYPICAL.vdd - RAIL_OFFSET, TYPICAL.vdd - RAIL_OFFSET),
         }
         extremes = {corner.name: follower_points(corner, corner.name) for corner in EXTREMES}
+        ends = {corner.name: end_points(corner, corner.name) for corner in EXTREMES if corner.name in PAIR_CORNERS}
         points = list(typical.values()) + [quiet["low"], quiet["high"]]
         points += [point for group in extremes.values() for point in group.values()]
+        points += [point for group in ends.values() for point in group.values()]
 
         start = time.monotonic()
         ops = run_points(points, self.mode, self.run_dir, self.spice_files, pdk_root, self.devices, self.jobs)
@@ -502,6 +516,7 @@ class Report:
             self.device_section(pick(typical), widths),
             self.branch_section(pick(quiet)),
             self.margin_section({name: pick(group) for name, group in extremes.items()}),
+            self.pair_section({name: pick(group) for name, group in ends.items()}),
         ]
         return "\n\n".join(sections) + "\n"
 
@@ -627,6 +642,35 @@ class Report:
         if flags:
             rows = [[name, path, role, ", ".join(values)] for (name, path, role), values in flags.items()]
             text += ["", text_table(["corner", "device", "role", "margin mV"], rows)]
+        return "\n".join(text)
+
+    def pair_section(self, corners):
+        text = [
+            f"4. Input pairs at the ends of the input range, {self.mode} mode, follower, load returned to VDD/2",
+            "   VSD of the p pair and VDS of the n pair, and each less its saturation voltage, in V;",
+            f"   margins below {MARGIN_FLOOR:g} V are marked <, devices below {OFF_SHARE:.0%} of their "
+            "design current are off",
+        ]
+        for name, ops in corners.items():
+            order = list(ops)
+            headers = ["device", "pair", "figure"] + [f"VIN {ops[key].point.vin:g}" for key in order]
+            rows = []
+            for pair, voltage, paths in PAIRS:
+                for path in paths:
+                    values, margins = [], []
+                    for key in order:
+                        if self.is_off(path, ops[key]):
+                            values.append("off")
+                            margins.append("off")
+                            continue
+                        op = ops[key].device(path)
+                        values.append(f"{op.vds:.3f}")
+                        margins.append(_margin(op))
+                    rows.append([path, pair, voltage] + values)
+                    rows.append([path, pair, f"{voltage}-{voltage}sat"] + margins)
+            rows.append(["output (V)", "", ""] + [f"{ops[key].vout:.3f}" for key in order])
+            corner = ops[order[0]].point.corner
+            text += ["", f"   {name}: {corner.describe()}", "", text_table(headers, rows)]
         return "\n".join(text)
 
 
