@@ -127,3 +127,10 @@ def test_pair_section_needs_every_value():
     del ops["vdd"].values[size.device_vector("xin.xm8", report.devices["xin.xm8"], "ids")]
     with pytest.raises(size.SizeError, match="xin.xm8"):
         report.pair_section({corner.name: ops})
+
+
+def test_pair_section_refuses_an_unknown_device(monkeypatch):
+    report = size.Report("fast", CASES / "gmid", spice_dir=Path(__file__).resolve().parents[1] / "spice")
+    monkeypatch.setattr(size, "PAIRS", (("p pair", "VSD", ("xin.xm1", "xin.xm99")),))
+    with pytest.raises(size.SizeError, match="xin.xm99"):
+        report.pair_section({})

@@ -651,6 +651,10 @@ class Report:
             f"   margins below {MARGIN_FLOOR:g} V are marked <, devices below {OFF_SHARE:.0%} of their "
             "design current are off",
         ]
+        for _, _, paths in PAIRS:
+            for path in paths:
+                if path not in self.targets:
+                    raise SizeError(f"{path} has no target in the plan, so its share of current can't be judged")
         for name, ops in corners.items():
             order = list(ops)
             headers = ["device", "pair", "figure"] + [f"VIN {ops[key].point.vin:g}" for key in order]
