@@ -41,8 +41,8 @@ xdut inp inn out en mode ibias vdd 0 meerkat_opamp
 set num_threads=1
 save out in en vdd vsup#branch
 
-* The slow mode wakes in about 2.6 us, so both modes get 6 us after the last rise for the
-* fast mode and 10 us for the slow mode.
+* Each record runs 6 us past the last rise in fast mode and 10 us in slow mode, which wakes
+* in about 2.6 us.
 foreach speed 1 0
   if $speed = 1
     set mode = fast
