@@ -276,8 +276,9 @@ def deck(point, mode, spice_files, pdk_root, devices, values_name):
         f"Vfar far 0 {point.load_to:.6g}",
         f"Xdut inp inn out en mode ibias vdd 0 {TOP_CELL}",
         "",
-        # the same operating-point aids as the AC benches: shunts and a start at the input level
-        ".options reltol=1e-4 method=gear rshunt=1e12",
+        # The same operating-point aids as the AC benches, shunts and a start at the input level.
+        # The closed follower at ss_cold in slow mode also needs a smaller gmin to converge.
+        ".options reltol=1e-4 method=gear rshunt=1e12 gmin=1e-15",
         f".nodeset v(out)={point.vin:.6g} v(inn)={point.vin:.6g}",
         "",
         ".control",
