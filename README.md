@@ -46,18 +46,21 @@ capacitors, and the output devices in the bands above and below it.
 The input stage has an nMOS and a pMOS pair side by side, so the common mode can run from rail to
 rail. A single tail current of 32 uA in fast mode (3.2 uA in slow mode) feeds the pMOS pair. As the
 common mode rises towards VDD, a current switch with its gate at VSW takes the tail away from the
-pMOS pair and mirrors it into the nMOS tail, so only one pair conducts at either end and both share
-the current in the middle. The total input gm then moves by 10 to 20 % over the whole range
-instead of doubling in the middle. The nMOS pair is sized for close to the pMOS pair's gm at the
-same current, and the switch sits far enough from the rail that the pMOS pair still has headroom
-when it hands over.
+pMOS pair and mirrors it into the nMOS tail at 0.8 of its value, so only one pair conducts at either
+end and both share the current in the middle. The nMOS pair gives more gm than the pMOS pair at the
+same current, and the 0.8 evens that out, so the total input gm moves by under 10 % over the whole
+range at every corner instead of doubling in the middle. The switch sits far enough from the rail
+that the pMOS pair still has headroom when it hands over.
 
 The summing stage is a folded cascode. Both pairs fold their signal currents into the top and
 bottom cascode branches, whose outputs GP and GN drive the output devices directly. The bottom
 branch ends in a mirror that turns the two halves into one output, and the cascodes are long and
-run below moderate inversion, so the stage gives most of the open-loop gain.
-The cascode gates come from VCP and VCN, which the bias block makes as a diode plus an rppd level
-shift, so each cascode keeps about 0.3 V across its source device.
+run below moderate inversion, so the stage gives most of the open-loop gain. The bottom mirror and
+the top current sources carry rppd degeneration (about 0.17 V and 0.07 V in fast mode), which cuts
+their flicker noise, the largest part of the input noise, by half. The mirror runs near weak
+inversion, so the drop fits under the pMOS pair's drains without taking its headroom near 0 V of
+input. The cascode gates come from VCP and VCN, which the bias block makes as a diode plus an rppd
+level shift, so each cascode keeps about 0.3 V across its source device.
 
 The output stage is a Monticelli class-AB stage. A floating pair of control transistors, a pMOS
 and an nMOS between GP and GN, holds the gate-to-gate voltage of the two output devices so that
@@ -65,17 +68,22 @@ their product of currents stays about constant. Replicas of an output device and
 in the bias block set the control gates (VABP and VABN), so the quiescent current of the output
 devices, about 300 uA in fast mode, tracks process and temperature, and neither side shuts off
 completely when the other sources the full load. In slow mode three quarters of each output device
-is parked. The loop is compensated by 2.8 pF Miller capacitors from OUT to the cascode sources (NP
-and PP), which split the poles without the feed-forward zero of a plain Miller capacitor. Slow
-mode adds plain Miller capacitors at GP and GN.
+is parked. The loop is compensated by Miller capacitors from OUT to the cascode sources, 2.1 pF at
+NP and 3.5 pF at PP, which split the poles without the feed-forward zero of a plain Miller
+capacitor. NP follows VDD and PP follows VSS, so leaning the split towards PP keeps more of the
+supply ripple off OUT. Slow mode adds plain Miller capacitors at GP and GN, 1.4 pF and 4.2 pF.
 
 The bias block takes the 5 uA into IBIAS through a root diode and mirrors it into every reference:
 the tail, the switch level, the cascode levels, the class-AB replicas and the summing stage's
 current sources. In slow mode the scaled root switches to a diode ten times wider, so the legs
-that it feeds run at a tenth of their fast-mode current. When EN is low, IBIAS is disconnected and every bias node is clamped to the rail that
-turns its devices off (GP, VCP and the pMOS gates to VDD, GN, VCN and the nMOS gates to VSS), and
-OUT is left to its load. When EN rises, VCN and VABN come up ahead of VABP, so the output stage
-wakes balanced, and the follower settles inside 2 us.
+that it feeds run at a tenth of their fast-mode current. The VCP and VCN legs run eight times
+their slow-mode current in fast mode, which keeps the cascode gates stiff, so a small step
+settles to 0.1 % in about 100 ns and the cascode gates settle within 1 us of EN. When EN is low,
+IBIAS is disconnected and every bias node is clamped to the rail that turns its devices off (GP,
+VCP and the pMOS gates to VDD, GN, VCN, the tail node and the nMOS gates to VSS), and OUT is left
+to its load. When EN rises, VCN and VABN come up ahead of VABP, so the output stage wakes
+balanced, and the follower settles inside 2 us, also when EN returns a few nanoseconds after it
+fell.
 
 ## Pins
 
