@@ -305,6 +305,21 @@ def draw_input(layout):
     draw.via(x_vdd, t_tie + 0.5, "Metal1", "Metal3")
     trunk(x_vdd, t_tie + 0.3, 103.0)
 
+    # Power-down clamps XM13 and XM12 in one diffusion under the tail, SWD | VSS | PT. SWD drops
+    # to the mirror's gate strap, VSS to the rail and PT rises to the tail's drain bus in Metal3.
+    c_x, c_y = 55.2, 62.0
+    strips, gates = mos("nmosHV", c_x, c_y, 1, 0.45, 2)
+    draw.box("Metal1", strips[0] - 0.08, m_strap, strips[0] + 0.08, c_y)
+    for x in strips[1:]:
+        draw.via(x, c_y + 0.5, "Metal1", "Metal3")
+    draw.vwire("Metal3", strips[1], 44.5, c_y + 0.5, 0.4)
+    draw.vwire("Metal3", strips[2], c_y + 0.5, p_low + 3.0, 0.4)
+    draw.via(strips[2], p_low + 3.0, "Metal2", "Metal3")
+    enb = strap(gates, 0.45, c_y + 1, 1, gates[-1])
+    draw.via(gates[-1], enb, "Metal1", "Metal2")
+    line(gates[-1] - 0.25, 69.7, enb)
+    draw.via(69.5, enb, "Metal2", "Metal3")
+
     # adders at 10 um fingers, pairs XM10 XM11 XM9 XM9 XM11 XM10 about one centre
     a_x, a_y, a_width = 42.52, 82.0, 10
     strips, gates = mos("pmosHV", a_x, a_y, a_width, 1, 12)
@@ -352,6 +367,7 @@ def draw_input(layout):
     # bias pads on the right edge
     pad(69.0, t_strap - 0.5, 70.0, t_strap + 0.5, "VBPT")
     pad(69.0, vsw - 0.5, 70.0, vsw + 0.5, "VSW")
+    pad(69.0, enb - 0.5, 70.0, enb + 0.5, "ENB")
     draw.box("Metal3", x_vbpa - 0.3, a_buses["VBPA"] - 0.5, 70.0, a_buses["VBPA"] + 0.5)
     draw.label("Metal3", 69.5, a_buses["VBPA"], "VBPA")
 
@@ -711,6 +727,22 @@ def draw_summing(layout):
     d.via(right_pad_x, vcn_y, "Metal1", "Metal3")
     d.vwire("Metal3", right_pad_x, vcn_pad_y, vcn_y, 0.4)
     pad(right_pad_x, vcn_pad_y, "VCN")
+
+    # power-down clamp XM10 right of the bottom cascodes, drain on the LN bus, source to the rail
+    clamp = mos("nmosHV", "1u", "0.45u", 1, 61.35, 11.5)
+    drain, source = clamp["strips"]
+    d.vwire("Metal1", drain, ln_bus_y, clamp["bottom"], 0.16)
+    d.via(drain, ln_bus_y, "Metal1", "Metal2")
+    d.hwire("Metal2", bottom_right, drain + 0.2, ln_bus_y, 0.4)
+    d.vwire("Metal1", source, 3.0, clamp["bottom"], 0.16)
+    d.via(source, 3.0, "Metal1", "Metal3")
+    enb_x = sum(clamp["gates"][0]) / 2
+    enb_y = gate_strap(clamp["gates"], clamp["top"], 1)
+    d.via(enb_x, enb_y, "Metal1", "Metal2")
+    d.hwire("Metal2", enb_x - 0.2, right_pad_x, enb_y, 0.4)
+    d.via(right_pad_x, enb_y, "Metal2", "Metal3")
+    pad(right_pad_x, enb_y, "ENB")
+    d.box("ThickGateOx", clamp["left"] - 0.27, clamp["bottom"] - 0.52, clamp["right"] + 0.27, clamp["top"] + 1.0)
 
     return cell
 
@@ -1851,7 +1883,7 @@ LEGS = {
     "VABP": [("bias", 0), ("summing", 0), ("output", 0)],
     "VABN": [("bias", 0), ("output", 0)],
     "EN": [("bias", 0), ("comp", 0), ("output", 0)],
-    "ENB": [("bias", 0), ("comp", 0), ("output", 0)],
+    "ENB": [("bias", 0), ("input", 0), ("summing", 0), ("comp", 0), ("output", 0)],
     "MODE": [("bias", 0), ("comp", 0), ("output", 0), ("output", 1)],
     "MODEB": [("bias", 0), ("comp", 0), ("output", 0), ("output", 1)],
     "GP": [("summing", 0), ("comp", 0), ("output", 0)],
