@@ -378,6 +378,74 @@ on a scratch copy of the tree with the change in place, and the "before" figure 
 bench on the tree just before it. The extracted figures of the finished core are in the README
 and the datasheet.
 
+Benches that see the review's findings
+--------------------------------------
+Before any circuit change the benches were extended so that each finding of the review of the
+signed-off core shows as a figure, and each was run on the signed-off core as drawn and extracted
+(``signoff sim`` of the named bench at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Bench and figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - F1
+     - wakeup, drift_mv after 1.5 us (node)
+     - 3.65 (VCP)
+     - 296.3 (VABN)
+     - 6.78 (VCP)
+     - 1.79 (VCP)
+   * - F6
+     - steps, rebound_fall_fast_mv
+     - 137.3
+     - 52.8
+     - 96.6
+     - 105.3
+   * - F7
+     - pulses, re-wake dip in mV (clean wake-up)
+     - 156 (167)
+     - 454 (186)
+     - 158 (163)
+     - 133 (145)
+   * - F7
+     - pulses, re-wake peak supply in uA (clean wake-up)
+     - 1381 (934)
+     - 1747 (1223)
+     - 1102 (747)
+     - 975 (631)
+   * - F2
+     - noise, two largest contributors at 1 kHz, fast mode
+     - XM8/XM9 78.4 %
+     - n pair 58.8 %
+     - XM8/XM9 79 %
+     - XM8/XM9 79 %
+
+The wakeup bench's record now runs 40 us after EN, with the step held to 5 ns over the first 3 us,
+and it prints the largest drift of VABP, VABN, VCP and VCN after 1.5 us and the spread of every
+bias net over the last 10 us. The 300 ns on, 50 ns off train of the review read the same as a
+clean wake-up, because a 300 ns pulse from power-down leaves the bias nodes near their rails. A
+sweep of the first pulse at ss_cold gave dips of 186 mV up to 400 ns and 374 to 452 mV from 600 ns
+to 2 us, so the pulses bench also runs a settled re-wake (EN high for 4 us, low for 50 ns, high
+again), which is the case that the review saw. The rejection bench already printed PSRR from VSS,
+and the datasheet now gives it. ``make size`` prints the VSD of both input pairs at the ends of the
+input range at ss_cold and ff_hot; on the signed-off core at ff_hot the p pair had 0.165 to
+0.183 V with the input at 0 V in fast mode and 0.095 to 0.117 V in slow mode, where it was already
+in triode.
+
+Each new bench was broken once in a scratch copy. The steps bench with its fall moved past the
+end of the record stopped in its post step ("the input should rise once and then fall once"), and
+with a 10 ns largest step it stopped on its own step check. The pulses bench with the second rise
+moved out of the record and with an extra EN pulse before the clean wake-up stopped with an
+ngspice error and with its own message. The wakeup bench with its step marker moved to 20 us
+stopped on "the step exceeds 5 ns over the wake-up", and with a bias node renamed it stopped on
+the missing vector. The noise post step stopped on a run without the one-point summary ("the plot
+holds no device contributions") and on a copy with XM9's gate moved to another net ("matches no
+schematic device"). The sizing report stopped on an unknown device in its list of pairs.
+
 Class-AB switches as transmission gates
 ---------------------------------------
 The nMOS switches that pass VABN to ABNCTRL (XMB6, meerkat_bias) and to VABNF (XM13,
