@@ -22,51 +22,135 @@ SIGNOFF = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 MODES = ("fast", "slow")
+SIGNOFF_RUN = "meerkat"
+LOGS = ("run.log", "post.log", "command.log")
 
 # figure lines of ngspice's print and meas, and of the post steps
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
-SOURCES = {
-    "extracted": "`make signoff` (signoff run signoff/meerkat.toml and signoff/meerkat_core.toml), extracted core",
-    "datasheet": "`make datasheet` (signoff sim signoff/extra/datasheet.toml and the supply bench), extracted core",
-    "model": "the Verilog-A model, with the parameters that the model bench of `make signoff` took at the corner",
-    "long record": "`make long-record`, the Verilog-A model alone (doc/long_record.rst)",
+# a figure's node, as a deck echoes it: "drift_mv is from vcp"
+NODE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) is from (\S+)\s*$")
+
+# the second line of a run's cells.spice when signoff simulated the extraction
+EXTRACTED = re.compile(r"^\*\s*meerkat_opamp, extracted by Magic\s*$")
+
+SAMPLE = re.compile(r"^(?P<corner>[a-z0-9_]+)_sample_(?P<index>\d+)$")
+
+RUNS = [
+    ["sign-off", "`make signoff`: signoff run of signoff/meerkat.toml and signoff/meerkat_core.toml",
+     "build/signoff/meerkat/spec/BENCH/CORNER"],
+    ["datasheet", "`make datasheet`: signoff sim of signoff/extra/datasheet.toml, one bench at a time",
+     "build/signoff/datasheet.sim.BENCH/spec/BENCH/CORNER"],
+    ["long record", "`make long-record`: the Verilog-A model alone", "build/long_record/long_record.json"],
+]
+
+# wakeup bench of the sign-off
+BIAS_NODES = ("vbpt", "vsw", "vbps", "vbns", "vbpa", "vcp", "vcn", "vabp", "vabn")
+GATE_NODES = ("vabp", "vabn", "vcp", "vcn")
+
+# pulses bench, and EN high and low before the last rise in ns, as the text gives them
+WAKE_CASES = {
+    "clean": "clean wake-up",
+    "train": "wake-up after a 300 ns pulse and 50 ns off",
+    "rewake": "re-wake after 4 us on and 50 ns off",
 }
+EN_TIMES_NS = {"train": (300, 50), "rewake": (4000, 50)}
+EN_TIME_TOLERANCE = 0.02
+
+# noise bench post step
+NOISE_LINE = re.compile(r"^largest contributors at (\S+)Hz, (\w+) mode: (.*)$")
+NOISE_ENTRY = re.compile(r"^(\S+) (.*\S) ([-+]?\d+(?:\.\d+)?) %$")
+NOISE_FREQUENCIES = ("1k", "100k")
+ORDINALS = ("Largest", "Second largest", "Third largest")
+
+# offsetcm bench, follower input levels
+COMMON_MODES = {"low": "0.3 V", "mid": "VDD/2", "high": "VDD - 0.3 V"}
 
 
 class DatasheetError(RuntimeError):
     """A run that the datasheet needs is missing or unreadable."""
 
 
-def figures_of(log):
-    """Every 'name = number' of one log; the last value printed under a name counts."""
-    if not log.is_file():
-        raise DatasheetError(f"{log} is missing")
+def figures_in(lines):
+    """Every 'name = number' of some log lines; the last value printed under a name counts."""
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in lines:
         match = FIGURE.match(line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
 
 
-@functools.lru_cache(maxsize=None)
-def bench_figures(run, bench, corner, logs=("run.log", "post.log", "command.log")):
-    folder = SIGNOFF / run / "spec" / bench / corner
+def figures_of(log):
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    return figures_in(log.read_text(errors="replace").splitlines())
+
+
+def datasheet_run(bench):
+    return f"datasheet.sim.{bench}"
+
+
+def run_label(run, bench):
+    if run == SIGNOFF_RUN:
+        return f"sign-off, {bench}"
+    if run == datasheet_run(bench):
+        return f"datasheet, {bench}"
+    raise DatasheetError(f"{run} is neither the sign-off nor a datasheet run of {bench}")
+
+
+def run_folder(run, bench, where):
+    """The folder of one corner or sample of a bench. A datasheet run must have simulated the
+    extraction, because signoff sim can also run the schematic."""
+    folder = SIGNOFF / run / "spec" / bench / where
     if not folder.is_dir():
         raise DatasheetError(f"{folder} is missing: run make signoff and make datasheet first")
-    found = {}
-    for name in logs:
+    if run != SIGNOFF_RUN:
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise DatasheetError(f"{cells} is missing, so the netlist of the run is unknown")
+        head = cells.read_text(errors="replace").splitlines()[:5]
+        if not any(EXTRACTED.match(line) for line in head):
+            raise DatasheetError(f"{folder} simulated the schematic: run make datasheet-runs on the extracted core")
+    return folder
+
+
+@functools.lru_cache(maxsize=None)
+def bench_lines(run, bench, where):
+    folder = run_folder(run, bench, where)
+    lines = []
+    for name in LOGS:
         if (folder / name).is_file():
-            found.update(figures_of(folder / name))
-    return found
+            lines += (folder / name).read_text(errors="replace").splitlines()
+    return tuple(lines)
 
 
-def figure(run, bench, corner, name):
-    found = bench_figures(run, bench, corner)
+@functools.lru_cache(maxsize=None)
+def bench_figures(run, bench, where):
+    return figures_in(bench_lines(run, bench, where))
+
+
+def forget_runs():
+    bench_lines.cache_clear()
+    bench_figures.cache_clear()
+
+
+def figure(run, bench, where, name):
+    found = bench_figures(run, bench, where)
     if name not in found:
-        raise DatasheetError(f"{run}/{bench}/{corner} printed no {name}")
+        raise DatasheetError(f"{run}/{bench}/{where} printed no {name}")
     return found[name]
+
+
+def node_of(run, bench, where, name, nodes):
+    """The node that a deck names for a figure, one of nodes."""
+    named = [match.group(2).lower() for match in map(NODE.match, bench_lines(run, bench, where))
+             if match and match.group(1).lower() == name]
+    if not named:
+        raise DatasheetError(f"{run}/{bench}/{where} names no node for {name}")
+    if named[-1] not in nodes:
+        raise DatasheetError(f"{run}/{bench}/{where} gives {name} from {named[-1]}, which is none of {', '.join(nodes)}")
+    return named[-1]
 
 
 def rows_of(run):
@@ -148,7 +232,7 @@ def save(figure_handle, name):
 def plot_open_loop(plt):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True)
     for mode in MODES:
-        data = read_raw(SIGNOFF / "meerkat" / "spec" / "loop" / "tt" / f"loop_{mode}_mid.raw")
+        data = read_raw(SIGNOFF / SIGNOFF_RUN / "spec" / "loop" / "tt" / f"loop_{mode}_mid.raw")
         freq, gain = data.scale.real, data["loop_gain"]
         top.semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{mode} mode")
         bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=f"{mode} mode")
@@ -173,7 +257,8 @@ def step_trace(path, t_step):
 def plot_small_step(plt):
     fig, axes = plt.subplots(1, 2, figsize=(6.5, 2.8))
     for axis, mode, span in zip(axes, MODES, (400, 4000)):
-        t, out, inp = step_trace(SIGNOFF / "datasheet.sim.steps" / "spec" / "steps" / "tt" / f"step_{mode}.raw", 200e-9)
+        folder = run_folder(datasheet_run("steps"), "steps", "tt")
+        t, out, inp = step_trace(folder / f"step_{mode}.raw", 200e-9)
         keep = (t > -20) & (t < span)
         base = inp[np.searchsorted(t, 0) - 1]
         axis.plot(t[keep], (inp[keep] - base) * 1e3, color="grey", linewidth=0.8, label="input")
@@ -188,7 +273,7 @@ def plot_small_step(plt):
 
 def plot_large_step(plt):
     fig, axes = plt.subplots(1, 2, figsize=(6.5, 2.8))
-    folder = SIGNOFF / "meerkat" / "spec" / "model" / "tt"
+    folder = SIGNOFF / SIGNOFF_RUN / "spec" / "model" / "tt"
     for axis, mode, rise in zip(axes, MODES, (200e-9, 0.5e-6)):
         for source, style in (("macro", "-"), ("model", "--")):
             data = read_raw(folder / source / f"slew_{mode}.raw")
@@ -205,7 +290,7 @@ def plot_large_step(plt):
 
 def plot_swing(plt):
     fig, axis = plt.subplots(figsize=(5.5, 3.0))
-    folder = SIGNOFF / "datasheet.sim.swingload" / "spec" / "swingload" / "tt"
+    folder = run_folder(datasheet_run("swingload"), "swingload", "tt")
     vdd = 3.3
     for mode in MODES:
         high = read_raw(folder / f"swing_{mode}_high.raw")
@@ -270,33 +355,212 @@ def per_corner(run, bench, name, scale=1.0, digits=3):
     return [number(figure(run, bench, corner, name) * scale, digits) for corner in CORNERS]
 
 
+def figure_row(label, unit, run, bench, name, scale=1.0, digits=3):
+    return [label, unit] + per_corner(run, bench, name, scale, digits) + ["extracted", run_label(run, bench)]
+
+
 def rejection_rows():
     """CMRR, then PSRR from VDD and from VSS side by side, at 1 kHz and 100 kHz in both modes."""
+    run = datasheet_run("rejection")
     rows = []
     for mode in MODES:
         for frequency in ("1k", "100k"):
-            rows.append([f"CMRR at {frequency}Hz, {mode} mode", "dB"]
-                        + per_corner("datasheet.sim.rejection", "rejection", f"cmrr_{frequency}_{mode}_db"))
+            rows.append(figure_row(f"CMRR at {frequency}Hz, {mode} mode", "dB", run, "rejection",
+                                   f"cmrr_{frequency}_{mode}_db"))
     for mode in MODES:
         for frequency in ("1k", "100k"):
             for name, label in (("psrr", "PSRR from VDD"), ("psrrn", "PSRR from VSS")):
-                rows.append([f"{label} at {frequency}Hz, {mode} mode", "dB"]
-                            + per_corner("datasheet.sim.rejection", "rejection", f"{name}_{frequency}_{mode}_db"))
+                rows.append(figure_row(f"{label} at {frequency}Hz, {mode} mode", "dB", run, "rejection",
+                                       f"{name}_{frequency}_{mode}_db"))
     return rows
 
 
-def build():
-    checkout = run_name()
-    plt = plotting()
-    rows = rows_of("meerkat")
-    core_rows = rows_of("meerkat_core")
-    record = json.loads((ROOT / "build" / "long_record" / "long_record.json").read_text())
+def rebound_rows():
+    run = datasheet_run("steps")
+    rows = []
+    for mode in MODES:
+        for direction, word in (("rise", "rising"), ("fall", "falling")):
+            rows.append(figure_row(f"Largest move against the step's direction, full-range step {word}, {mode} mode",
+                                   "mV", run, "steps", f"rebound_{direction}_{mode}_mv"))
+    return rows
 
-    # specification rows, worst over the corners
+
+def parenthesized(text):
+    """The last group in parentheses of text, which may hold nothing else but spaces."""
+    depth, start, groups, outside = 0, 0, [], ""
+    for index, char in enumerate(text):
+        if char == "(":
+            if depth == 0:
+                start = index + 1
+            depth += 1
+        elif char == ")":
+            depth -= 1
+            if depth < 0:
+                break
+            if depth == 0:
+                groups.append(text[start:index])
+        elif depth == 0:
+            outside += char
+    if depth != 0 or not groups or not groups[-1].strip() or outside.strip():
+        raise DatasheetError(f"no device in parentheses in {text!r}")
+    return groups[-1]
+
+
+def noise_contributors(corner, frequency, mode):
+    """The contributors that the noise post step names, as [(share in %, device)], largest first.
+
+    The post step prints each one as 'path (device) share %', and the share again as a figure
+    named after the path; both must agree.
+    """
+    run, bench = datasheet_run("noise"), "noise"
+    where = f"{run}/{bench}/{corner}"
+    lines = [match for match in (NOISE_LINE.match(line.strip()) for line in bench_lines(run, bench, corner))
+             if match and match.group(1) == frequency and match.group(2) == mode]
+    if not lines:
+        raise DatasheetError(f"{where} names no noise contributors at {frequency}Hz in {mode} mode")
+    entries = lines[-1].group(3).split(", ")
+    if len(entries) != len(ORDINALS):
+        raise DatasheetError(f"{where} names {len(entries)} noise contributors at {frequency}Hz in {mode} mode, "
+                             f"not {len(ORDINALS)}")
+    found = []
+    for entry in entries:
+        match = NOISE_ENTRY.match(entry)
+        if not match:
+            raise DatasheetError(f"{where}: cannot read the noise contributor {entry!r}")
+        path, described, printed = match.groups()
+        try:
+            device = parenthesized(described)
+        except DatasheetError as error:
+            raise DatasheetError(f"{where}: {error}") from None
+        name = f"share_{frequency}_{mode}_{path.replace('.', '_').replace('+', '_')}_pct".lower()
+        share = figure(run, bench, corner, name)
+        if abs(share - float(printed)) > 0.051:
+            raise DatasheetError(f"{where} gives {device} {printed} % but {name} = {share:g}")
+        found.append((share, device))
+    return sorted(found, key=lambda item: -item[0])
+
+
+def noise_rows():
+    """Input noise density at 1 kHz and 100 kHz in both modes, each with its largest contributors."""
+    run = datasheet_run("noise")
+    rows = []
+    for mode in MODES:
+        for frequency in NOISE_FREQUENCIES:
+            rows.append(figure_row(f"Input noise at {frequency}Hz, {mode} mode (.noise estimate)", "nV/rtHz",
+                                   run, "noise", f"noise_{frequency}_{mode}_nv"))
+            ranked = [noise_contributors(corner, frequency, mode) for corner in CORNERS]
+            for place, ordinal in enumerate(ORDINALS):
+                cells = [f"{number(found[place][0])} ({found[place][1]})" for found in ranked]
+                rows.append([f"{ordinal} contributor at {frequency}Hz, {mode} mode, share of the noise power", "%"]
+                            + cells + ["extracted", run_label(run, "noise")])
+    return rows
+
+
+def pulses_rows():
+    """Wake-up after the last EN rise of each case of the pulses bench, in both modes."""
+    run, bench = datasheet_run("pulses"), "pulses"
+
+    # The text gives the EN times, so each run must have held them.
+    for corner in CORNERS:
+        for mode in MODES:
+            for case, times in EN_TIMES_NS.items():
+                for level, wanted in zip(("high", "low"), times):
+                    name = f"{case}_{level}_{mode}_ns"
+                    held = figure(run, bench, corner, name)
+                    if abs(held / wanted - 1) > EN_TIME_TOLERANCE:
+                        raise DatasheetError(f"{run}/{bench}/{corner} held EN {level} for {held:g} ns ({name}), "
+                                             f"not {wanted} ns")
+
+    rows = []
+    for mode in MODES:
+        for case, words in WAKE_CASES.items():
+            rows.append(figure_row(f"Largest OUT error, {words}, {mode} mode", "mV", run, bench,
+                                   f"dip_{case}_{mode}_mv"))
+            rows.append(figure_row(f"Peak supply current, {words}, {mode} mode", "uA", run, bench,
+                                   f"peak_supply_{case}_{mode}_ua"))
+            rows.append(figure_row(f"Wake time to within 1 mV, {words}, {mode} mode", "us", run, bench,
+                                   f"wake_{case}_{mode}_us"))
+    return rows
+
+
+def largest_gate_move(corner):
+    """drift_mv with the node that the deck names for it, once it is the largest of the four moves."""
+    run, bench = SIGNOFF_RUN, "wakeup"
+    value = figure(run, bench, corner, "drift_mv")
+    node = node_of(run, bench, corner, "drift_mv", GATE_NODES)
+    moves = {name: figure(run, bench, corner, f"drift_{name}_mv") for name in GATE_NODES}
+    if not math.isclose(moves[node], value, rel_tol=1e-6) or max(moves.values()) > value * (1 + 1e-6):
+        raise DatasheetError(f"{run}/{bench}/{corner} gives drift_mv = {value:g} from {node}, but the moves are "
+                             + ", ".join(f"{name} {move:g}" for name, move in moves.items()))
+    return f"{number(value)} ({node.upper()})"
+
+
+def bias_rows():
+    """Settling and late drift of the bias nodes after EN, from the wakeup bench of the sign-off."""
+    run, bench = SIGNOFF_RUN, "wakeup"
+    source = ["extracted", run_label(run, bench)]
+    rows = [figure_row(f"Time until {node.upper()} stays within 5 mV of its final value", "ns", run, bench,
+                       f"settle_{node}_ns") for node in BIAS_NODES]
+    spread = []
+    for corner in CORNERS:
+        node = node_of(run, bench, corner, "tail_mv", BIAS_NODES)
+        spread.append(f"{number(figure(run, bench, corner, 'tail_mv'))} ({node.upper()})")
+    rows.append(["Largest spread of a bias node over the last 10 us", "mV"] + spread + source)
+    rows += [figure_row(f"Largest move of {node.upper()} from 1.5 us after EN", "mV", run, bench, f"drift_{node}_mv")
+             for node in GATE_NODES]
+    rows.append(["Largest move of VABP, VABN, VCP and VCN from 1.5 us after EN", "mV"]
+                + [largest_gate_move(corner) for corner in CORNERS] + source)
+    return rows
+
+
+def mismatch_samples(run, bench, names, corner="tt"):
+    """Each named figure over the mismatch samples of a run, in the order of the samples."""
+    root = SIGNOFF / run / "spec" / bench
+    if not root.is_dir():
+        raise DatasheetError(f"{root} is missing: run make signoff and make datasheet first")
+    folders = {}
+    for folder in root.iterdir():
+        if not folder.is_dir():
+            continue
+        match = SAMPLE.match(folder.name)
+        if not match or match.group("corner") != corner:
+            raise DatasheetError(f"{folder} is no mismatch sample at {corner}")
+        folders[int(match.group("index"))] = folder.name
+    if len(folders) < 2:
+        raise DatasheetError(f"{root} holds {len(folders)} mismatch samples, too few for a spread")
+    missing = sorted(set(range(1, max(folders) + 1)) - set(folders))
+    if missing:
+        raise DatasheetError(f"{root} lacks samples {', '.join(str(index) for index in missing)}")
+    return {name: [figure(run, bench, folders[index], name) for index in sorted(folders)] for name in names}
+
+
+def offset_rows():
+    """Mean and three sigma of the offset at three common modes, and the number of samples."""
+    run, bench = datasheet_run("offsetcm"), "offsetcm"
+    names = [f"offset_{level}_{mode}_mv" for mode in MODES for level in COMMON_MODES]
+    values = mismatch_samples(run, bench, names)
+    rows = []
+    for mode in MODES:
+        for level, words in COMMON_MODES.items():
+            found = np.array(values[f"offset_{level}_{mode}_mv"])
+            rows.append([f"Input offset with the input at {words}, {mode} mode", "mV", f"{np.mean(found):+.2f}",
+                         f"{3 * np.std(found, ddof=1):.2f}", "extracted", run_label(run, bench)])
+    return rows, len(values[names[0]])
+
+
+def limit_of(row, key):
+    for spec in limits():
+        if spec.get("name") == row and key in spec:
+            return spec[key]
+    raise DatasheetError(f"signoff/meerkat.limits.toml gives row {row} no {key}")
+
+
+def spec_lines(rows):
+    """Specification rows at every corner, in the order of the limits file."""
     by_row = {}
-    for row in rows + core_rows:
+    for row in rows:
         by_row.setdefault(row["row"], []).append(row)
-    spec_lines = []
+    lines = []
     for spec in limits():
         name = spec["name"]
         found = by_row.get(name)
@@ -312,7 +576,7 @@ def build():
                                    for where in matches))
         others = [where for where in values if where.split(",")[0] not in CORNERS]
         note = ", ".join(f"{where} {number(values[where])}" for where in others)
-        judged = [v for w, v in values.items()]
+        judged = list(values.values())
         if "min" in spec and "max" in spec:
             worst = max(judged, key=abs)
         elif "min" in spec:
@@ -321,53 +585,58 @@ def build():
             worst = max(judged)
         met = ("min" not in spec or worst >= spec["min"]) and ("max" not in spec or worst <= spec["max"])
         status = "met" if met else ("missed (stretch)" if spec.get("stretch") else "missed")
-        spec_lines.append([spec.get("about", name) + (f" ({note})" if note else ""), f"{bound} {spec.get('unit', '')}"]
-                          + cells + [status])
+        lines.append([spec.get("about", name) + (f" ({note})" if note else ""), f"{bound} {spec.get('unit', '')}"]
+                     + cells + [status])
+    return lines
+
+
+def build():
+    checkout = run_name()
+    plt = plotting()
+    record = json.loads((ROOT / "build" / "long_record" / "long_record.json").read_text())
+    spec_rows = spec_lines(rows_of(SIGNOFF_RUN) + rows_of("meerkat_core"))
 
     # figures that no row gates, per corner
-    extra = []
+    model = SIGNOFF_RUN
+    extra = [figure_row("Unity-gain frequency, slow mode", "MHz", model, "model", "ugf_slow_mhz")]
+    for mode in MODES:
+        extra.append(figure_row(f"Gain margin, {mode} mode, worst of three common modes", "dB", SIGNOFF_RUN, "loop",
+                                f"gain_margin_{mode}_db"))
+    for mode in MODES:
+        extra.append(figure_row(f"Slew rate rising, {mode} mode", "V/us", model, "model", f"slew_up_{mode}_v_per_us"))
+        extra.append(figure_row(f"Slew rate falling, {mode} mode", "V/us", model, "model", f"slew_down_{mode}_v_per_us"))
+    extra += rebound_rows()
+    extra.append(figure_row("0.1 % settling, 10 mV step, fast mode, 20 pF", "ns", model, "model", "settle_macro_ns"))
+    extra.append(figure_row("0.1 % settling, 10 mV step, fast mode, 100 pF", "ns", model, "model", "settle_macro_100p_ns"))
+    for mode in MODES:
+        extra.append(figure_row(f"0.1 % settling, 1.5 V step, {mode} mode, 20 pF", "us", model, "model",
+                                f"large_settle_macro_{mode}_us"))
+    supply = datasheet_run("supply")
+    for mode in MODES:
+        extra.append(figure_row(f"Quiescent current, {mode} mode", "uA", supply, "supply", f"iq_{mode}_ua"))
+    extra.append(figure_row("Power-down current", "nA", supply, "supply", "ipd_na"))
+    for mode in MODES:
+        extra.append(figure_row(f"Largest load for 45 deg phase margin, {mode} mode", "pF", datasheet_run("cload"),
+                                "cload", f"cmax_45_{mode}_pf"))
+    extra += noise_rows()
+    extra += rejection_rows()
 
-    def add(label, unit, cells, source):
-        extra.append([label, unit] + cells + [source])
+    kick = datasheet_run("kick")
+    kick_rows = [
+        figure_row("Largest OUT error after MODE falls (to slow)", "mV", kick, "kick", "kick_to_slow_mv"),
+        figure_row("Time until OUT stays within 1 mV, to slow", "us", kick, "kick", "recover_to_slow_us"),
+        figure_row("Largest OUT error after MODE rises (to fast)", "mV", kick, "kick", "kick_to_fast_mv"),
+        figure_row("Time until OUT stays within 1 mV, to fast", "us", kick, "kick", "recover_to_fast_us"),
+    ]
+    wake_rows = bias_rows()
+    pulse_rows = pulses_rows()
 
-    add("Unity-gain frequency, slow mode", "MHz", per_corner("meerkat", "model", "ugf_slow_mhz"), "extracted")
-    for mode in MODES:
-        add(f"Gain margin, {mode} mode, worst of three common modes", "dB",
-            per_corner("meerkat", "loop", f"gain_margin_{mode}_db"), "extracted")
-    for mode in MODES:
-        add(f"Slew rate rising, {mode} mode", "V/us", per_corner("meerkat", "model", f"slew_up_{mode}_v_per_us"), "extracted")
-        add(f"Slew rate falling, {mode} mode", "V/us", per_corner("meerkat", "model", f"slew_down_{mode}_v_per_us"), "extracted")
-    add("0.1 % settling, 10 mV step, fast mode, 20 pF", "ns", per_corner("meerkat", "model", "settle_macro_ns"), "extracted")
-    add("0.1 % settling, 10 mV step, fast mode, 100 pF", "ns", per_corner("meerkat", "model", "settle_macro_100p_ns"), "extracted")
-    for mode in MODES:
-        add(f"0.1 % settling, 1.5 V step, {mode} mode, 20 pF", "us",
-            per_corner("meerkat", "model", f"large_settle_macro_{mode}_us"), "extracted")
-    for mode in MODES:
-        add(f"Quiescent current, {mode} mode", "uA", per_corner("datasheet.sim.supply", "supply", f"iq_{mode}_ua"), "datasheet")
-    add("Power-down current", "nA", per_corner("datasheet.sim.supply", "supply", "ipd_na"), "datasheet")
-    for mode in MODES:
-        add(f"Largest load for 45 deg phase margin, {mode} mode", "pF",
-            per_corner("datasheet.sim.cload", "cload", f"cmax_45_{mode}_pf"), "datasheet")
-    for mode in MODES:
-        for frequency in ("1k", "100k"):
-            add(f"Input noise at {frequency}Hz, {mode} mode (.noise estimate)", "nV/rtHz",
-                per_corner("datasheet.sim.noise", "noise", f"noise_{frequency}_{mode}_nv"), "datasheet")
-    for row in rejection_rows():
-        add(row[0], row[1], row[2:], "datasheet")
-
-    kick = {name: per_corner("datasheet.sim.kick", "kick", name)
-            for name in ("kick_to_slow_mv", "kick_to_fast_mv", "recover_to_slow_us", "recover_to_fast_us")}
-
-    # offset samples
-    samples = {mode: [] for mode in MODES}
-    for log in sorted((SIGNOFF / "meerkat" / "spec" / "offset").glob("*/run.log")):
-        found = figures_of(log)
-        for mode in MODES:
-            if f"offset_{mode}_mv" not in found:
-                raise DatasheetError(f"{log} printed no offset_{mode}_mv")
-            samples[mode].append(found[f"offset_{mode}_mv"])
-    if len(samples["fast"]) < 2:
-        raise DatasheetError("fewer than two offset samples in the last sign-off run")
+    # offset, of the sign-off's samples and at three common modes
+    found = mismatch_samples(SIGNOFF_RUN, "offset", [f"offset_{mode}_mv" for mode in MODES])
+    samples = {mode: found[f"offset_{mode}_mv"] for mode in MODES}
+    offset_count = len(samples["fast"])
+    offset_stats = {mode: (float(np.mean(samples[mode])), float(np.std(samples[mode], ddof=1))) for mode in MODES}
+    common_mode_rows, common_mode_count = offset_rows()
 
     # model parameters and its comparison with the transistors
     parameter_rows, comparison_rows = [], []
@@ -380,7 +649,7 @@ def build():
              ("headroom_high", "headroom high", "mV", lambda v: v * 1e3), ("headroom_low", "headroom low", "mV", lambda v: v * 1e3)]
     summaries = {}
     for corner in CORNERS:
-        path = SIGNOFF / "meerkat" / "spec" / "model" / corner / "model_parameters.json"
+        path = SIGNOFF / SIGNOFF_RUN / "spec" / "model" / corner / "model_parameters.json"
         if not path.is_file():
             raise DatasheetError(f"{path} is missing: run make signoff first")
         summaries[corner] = json.loads(path.read_text())["parameters"]
@@ -389,12 +658,16 @@ def build():
             parameter_rows.append([f"{label}, {mode} mode", unit]
                                   + [number(convert(summaries[corner][f"{key}_{mode}"]), 4) for corner in CORNERS])
     for load, suffix in (("20 pF", ""), ("100 pF", "_100p")):
-        macro = per_corner("meerkat", "model", f"settle_macro{suffix}_ns")
-        model = per_corner("meerkat", "model", f"settle_model{suffix}_ns")
-        error = per_corner("meerkat", "model", f"settle_error{suffix}_pct", digits=2)
+        macro = per_corner(model, "model", f"settle_macro{suffix}_ns")
+        fitted = per_corner(model, "model", f"settle_model{suffix}_ns")
+        error = per_corner(model, "model", f"settle_error{suffix}_pct", digits=2)
         comparison_rows.append([f"extracted core, {load}", "ns"] + macro)
-        comparison_rows.append([f"model, {load}", "ns"] + model)
+        comparison_rows.append([f"model, {load}", "ns"] + fitted)
         comparison_rows.append([f"difference, {load}", "%"] + error)
+    settle_limit = limit_of("model_settle", "max")
+    record_steps = " and ".join(f"{step:g} V" for step in record["steps_v"])
+    record_loads = f"{min(record['loads_pf']):g} pF to {max(record['loads_pf']):g} pF"
+    record_corners = " and ".join(record["corners"])
 
     # plots
     plots = [plot_open_loop(plt), plot_small_step(plt), plot_large_step(plt), plot_swing(plt),
@@ -402,9 +675,9 @@ def build():
     if not (DOC / "layout.png").is_file():
         raise DatasheetError("doc/layout.png is missing: run make layout-plot")
 
-    corner_header = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-    offset_stats = {mode: (float(np.mean(samples[mode])), float(np.std(samples[mode], ddof=1))) for mode in MODES}
-    sign_off = verdict("meerkat")
+    corner_header = list(CORNERS)
+    figure_header = ["Figure", "Unit"] + corner_header + ["Source", "Run"]
+    sign_off = verdict(SIGNOFF_RUN)
     core_verdict = verdict("meerkat_core")
 
     out = [
@@ -415,12 +688,16 @@ def build():
         "meerkat-drive is a rail-to-rail class-AB operational amplifier hard macro on IHP SG13G2. It buffers",
         "an ADC input and serves as a general-purpose op-amp in fast mode (5 MHz into 20 pF and 10 kOhm),",
         "and draws tens of microamps in slow mode. It is powered only while EN is high and wakes in under",
-        "2 us. Every figure below names its source: extracted (the drawn core, capacitance extracted),",
-        "model (the Verilog-A model), or long record (the model alone over loads).",
+        "2 us in fast mode.",
         "",
         "## Runs",
         "",
-        table(["Source", "Run"], [[key, value] for key, value in SOURCES.items()]),
+        "Every figure below gives its source and the run that printed it. The source is extracted (the",
+        "drawn core as Magic extracts it, with its wiring capacitance) or model (the Verilog-A model, with",
+        "the parameters that the model bench of the sign-off took from the extracted core at the corner).",
+        "A run is named with the bench that printed the figure, as in \"datasheet, pulses\".",
+        "",
+        table(["Run", "Command", "Results"], [[name, command, f"`{folder}`"] for name, command, folder in RUNS]),
         "",
         f"Every source file that the last sign-off read is the same as in commit {checkout}. That sign-off",
         f"of signoff/meerkat.toml ended `{sign_off}`, and that of signoff/meerkat_core.toml ended",
@@ -448,37 +725,62 @@ def build():
         "",
         "## Specification (extracted)",
         "",
-        "Each row holds at every corner listed, on the extracted core, with 20 pF and 10 kOhm to VDD/2.",
-        "The offset rows give the mean plus three sigma of 100 mismatch samples at tt.",
+        "Each row holds at every corner listed, on the extracted core, with 20 pF and 10 kOhm to VDD/2, in",
+        f"the sign-off run. The offset rows give the mean plus three sigma of {offset_count} mismatch samples at tt.",
         "",
-        table(["Row", "Limit"] + corner_header + ["Status"], spec_lines),
+        table(["Row", "Limit"] + corner_header + ["Status"], spec_rows),
         "",
         "## Further figures",
         "",
-        "No row gates these. Input noise is an estimate from the small-signal .noise analysis with the",
-        "kit's noise models, the rppd resistors included, referred to the input of the follower. It holds",
-        "the two 1 kOhm resistors of the testbench's inputs, about 5.8 nV/rtHz together. CMRR and PSRR are",
-        "read on the follower at VDD/2. The CMRR is that of the matched core: mismatch sets the real figure,",
-        "and these runs draw no mismatch sample.",
+        "No row gates these. A full-range step takes the follower from 0.3 V to VDD - 0.3 V or back, and",
+        "its rows give the largest move of OUT against the step's direction after the edge, read from",
+        "records with steps of 1 ns or less. Input noise is an estimate from the small-signal .noise",
+        "analysis with the kit's noise models, the rppd resistors included, referred to the input of the",
+        "follower. It holds the two 1 kOhm resistors of the testbench's inputs, about 5.8 nV/rtHz together.",
+        "Each noise density is followed by the three schematic devices with the largest shares of the",
+        "noise power at that frequency, the fingers of each device summed. CMRR and PSRR are read on the",
+        "follower at VDD/2. The CMRR is that of the matched core, because these runs draw no mismatch",
+        "sample and mismatch sets the real figure.",
         "",
-        table(["Figure", "Unit"] + corner_header + ["Source"], extra),
+        table(figure_header, extra),
         "",
-        f"Input offset of the 100 samples at tt: fast mode {offset_stats['fast'][0]:+.2f} mV mean,"
-        f" {offset_stats['fast'][1]:.2f} mV sigma; slow mode {offset_stats['slow'][0]:+.2f} mV mean,"
-        f" {offset_stats['slow'][1]:.2f} mV sigma (extracted).",
+        "## Offset",
+        "",
+        f"The offset bench of the sign-off gives the input offset of {offset_count} mismatch samples at tt: fast mode",
+        f"{offset_stats['fast'][0]:+.2f} mV mean and {offset_stats['fast'][1]:.2f} mV sigma, slow mode"
+        f" {offset_stats['slow'][0]:+.2f} mV mean and {offset_stats['slow'][1]:.2f} mV sigma (extracted).",
+        f"The offsetcm bench of the datasheet runs measures the follower's offset on {common_mode_count} mismatch",
+        "samples at tt with the input at 0.3 V, VDD/2 and VDD - 0.3 V, each sample in both modes.",
+        "",
+        table(["Figure", "Unit", "Mean", "3 sigma", "Source", "Run"], common_mode_rows),
+        "",
+        "## Wake-up",
+        "",
+        "The wakeup bench of the sign-off wakes the follower in fast mode with 20 pF and 10 kOhm to VDD/2 and",
+        "its input 10 mV above the level that the load holds in power-down, and records 40 us from EN. A",
+        "bias node has settled once it stays within 5 mV of its value at the end of the record. The spread",
+        "over the last 10 us shows whether the record outlasts the slowest drift, and the moves after",
+        "1.5 us are those of the class-AB and cascode gates against their final values.",
+        "",
+        table(figure_header, wake_rows),
+        "",
+        "The pulses bench of the datasheet runs wakes the same follower after a short power-down. EN is",
+        "high for 300 ns, or for 4 us so that the macro settles first, then low for 50 ns and high again.",
+        "The clean wake-up starts from a settled power-down. Each figure is taken after the last rise of",
+        "EN: the largest difference between OUT and its input, the peak supply current (VDD and IBIAS),",
+        "and the time after which OUT stays within 1 mV of its input. An output that never comes within",
+        "1 mV would show the length of its record, 6 us in fast mode and 10 us in slow mode.",
+        "",
+        table(figure_header, pulse_rows),
         "",
         "## Mode changes",
         "",
-        "MODE is meant to change while EN is low; the macro then wakes in the new mode. A change while",
-        "the macro is enabled works but kicks OUT, because the parked slow-mode capacitors share their",
-        "charge with the cascode sources. As a follower at VDD/2 with 20 pF and 10 kOhm (datasheet runs):",
+        "MODE is meant to change while EN is low, and the macro then wakes in the new mode. A change while",
+        "the macro is enabled works but kicks OUT, because the slow-mode Miller capacitors are switched",
+        "onto or off the output gates (GP and GN) while the bias currents step by a factor of ten. As a",
+        "follower at VDD/2 with 20 pF and 10 kOhm:",
         "",
-        table(["Figure", "Unit"] + corner_header, [
-            ["Largest OUT error after MODE falls (to slow)", "mV"] + kick["kick_to_slow_mv"],
-            ["Time until OUT stays within 1 mV, to slow", "us"] + kick["recover_to_slow_us"],
-            ["Largest OUT error after MODE rises (to fast)", "mV"] + kick["kick_to_fast_mv"],
-            ["Time until OUT stays within 1 mV, to fast", "us"] + kick["recover_to_fast_us"],
-        ]),
+        table(figure_header, kick_rows),
         "",
         "## Curves",
         "",
@@ -508,17 +810,18 @@ def build():
         "sign-off at each corner from the extracted core: the DC gain, the output transconductance, the",
         "slew rates and the headroom are measured, and the doublet and the poles above the crossing are",
         "fitted to the open-loop response. The second pole is formed at OUT by the output",
-        "transconductance and whatever load the testbench connects. Parameters of the last run (model):",
+        "transconductance and whatever load the testbench connects. Parameters of the sign-off (model):",
         "",
         table(["Parameter", "Unit"] + corner_header, parameter_rows),
         "",
-        "The model and the extracted core settle a 10 mV fast-mode follower step to 0.1 % in these times.",
-        "Row model_settle gates the 20 pF difference at 15 %; the 100 pF comparison only reports.",
+        "The model and the extracted core settle a 10 mV fast-mode follower step to 0.1 % in these times,",
+        f"from the model bench of the sign-off. Row model_settle gates the 20 pF difference at {settle_limit:g} %,",
+        "and the 100 pF comparison only reports.",
         "",
-        table(["Run", "Unit"] + corner_header, comparison_rows),
+        table(["Figure", "Unit"] + corner_header, comparison_rows),
         "",
-        "The long record (doc/long_record.rst) runs the model alone on 1 V and 2 V steps from 10 pF to",
-        f"200 pF at {record['corners'][0]} and {record['corners'][1]}.",
+        f"The long record (doc/long_record.rst) runs the model alone on {record_steps} steps from",
+        f"{record_loads} at {record_corners}.",
         "",
         f"![Long record]({plots[5]})",
         "",
