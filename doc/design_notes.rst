@@ -666,3 +666,19 @@ core with the clamps), at no cost to the loop, the quiescent current or the rebo
 that the wakeup bench's first wake-up starts with PT at 0 V only through the 1 TOhm shunts.
 Without them the power-down operating point at ss_cold leaves PT at 1.48 V, so before the clamps
 most wake-ups in use looked like this case.
+
+The model missed the extracted core at ss_hot
+---------------------------------------------
+The first sign-off run of the redrawn core failed row model_settle at ss_hot by 37.4 %: the core
+settled in 96 ns and the model, fitted to the core's open-loop response, in 132 ns. A step response
+computed from that open-loop response alone gave 148 ns, with a tail of +18 uV at 100 to 120 ns,
+so the model was following the loop gain faithfully, and the follower's own step, which also
+moves the common mode, happened to cancel much of the tail. The schematic's loop gain had no such
+tail (118 ns). Holding each bias net of the extracted netlist with 100 pF in turn, in a scratch
+configuration at ss_hot, found the node: VCP, which removed the tail (89 ns), while VCN, VABP,
+VABN, VBPS, VBPT, VBPA, SWD and LN did not. VCP sits behind about 22 kOhm, and the top cascodes'
+gates and the extracted wiring couple NP and OUT into it. A capacitor from VCP to VDD of 1, 2 and
+5 pF gave 91, 91 and 90 ns, and 2 pF also moved the loop-derived settling at tt from 108 to 80 ns
+and the worst fast-mode gain margin from 10.1 to 11.2 dB. VCP now has 2 pF of pMOS gate to VDD
+(XM11 of meerkat_summing), which adds about 130 ns to VCP's fall after EN in fast mode; VCP still
+settles within 0.6 to 0.83 us (schematic).
