@@ -599,6 +599,29 @@ def draw_summing(layout):
     d.via(right_pad_x, vcp_pad_y, "Metal2", "Metal3")
     pad(right_pad_x, vcp_pad_y, "VCP")
 
+    # VCP capacitor XM11 under the cascode tie row
+    # Fingers of 5.5 um would not leave 1.8 um (NW.b1) between its well and both the input
+    # block's wells below and the floating source's well above, so we draw five of 4.4 um. A tie
+    # column at the left end keeps every finger within 20 um of a tie (LU.a).
+    cap_tie_x, cap_base = 14.7, 106.7
+    vcp_cap = mos("pmosHV", "22u", "10u", 5, cap_tie_x + 1.6, cap_base)
+    cap_top = vcp_cap["top"]
+    tap("ntap1", cap_tie_x, cap_base, cap_tie_x + 1.0, cap_top)
+    d.box("NWell", cap_tie_x - 0.62, cap_base - 0.62, vcp_cap["right"] + 0.62, cap_top + 0.62)
+    d.box("NWell", well_step, cap_top, well_right, cascode_tap[1])
+    d.box("ThickGateOx", cap_tie_x - 0.62, cap_base - 0.62, vcp_cap["right"] + 0.62, cap_top + 0.62)
+
+    cap_vdd_y = cap_top + 0.5
+    d.hwire("Metal1", cap_tie_x + 0.35, vcp_cap["strips"][-1] + 0.08, cap_vdd_y, 0.4)
+    d.vwire("Metal1", cap_tie_x + 0.5, cap_base + 0.5, cap_vdd_y, 0.3)
+    for strip in vcp_cap["strips"]:
+        reach = cascode_tap_y if strip > cascode_tap[0] else cap_vdd_y
+        d.vwire("Metal1", strip, cap_top - 0.5, reach, 0.16)
+
+    cap_gate_y = gate_strap(vcp_cap["gates"], cap_base, -1)
+    d.via(vcp_x, cap_gate_y, "Metal1", "Metal2")
+    d.vwire("Metal2", vcp_x, cap_gate_y, vcp_y, 0.4)
+
     vbps_x = sum(sources[-1]["gates"][-1]) / 2
     vbps_route_y = 121.8
     d.via(vbps_x, vbps_y, "Metal1", "Metal3")
