@@ -2,7 +2,6 @@
 named by the schematic device that each simulated device belongs to."""
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import MeasurementError, RawFileError
+from .errors import MeasurementError
+from .post import report_whole
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -296,20 +296,7 @@ def main(argv=None):
         parser.error("give the run folder, or set SIGNOFF_DIR")
 
     # A contributor that can't be named voids the run, rather than leaving a figure out.
-    try:
-        figures, lines = noise_figures(folder, args.spice_dir)
-    except (MeasurementError, RawFileError, OSError) as error:
-        print(f"error: meerkat.noise: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: meerkat.noise: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4g}")
-    return 0
-
+    return report_whole("meerkat.noise", lambda run: noise_figures(run, args.spice_dir), folder)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -150,5 +150,29 @@ def report(program, take_figures, folder):
     return 0
 
 
+def report_whole(program, take_figures, folder, lines=()):
+    """Print the figures that take_figures(folder) gives, after any text lines; the exit status.
+
+    Unlike report, a figure that can't be taken voids the run. The datasheet benches use this,
+    because they only print and a missing figure would go unnoticed.
+    """
+    try:
+        figures = take_figures(folder)
+    except (MeasurementError, RawFileError, OSError) as error:
+        print(f"error: {program}: {error}", file=sys.stderr)
+        return 1
+    if isinstance(figures, tuple):
+        figures, lines = figures
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {program}: {name} is {value}", file=sys.stderr)
+            return 1
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
     sys.exit(main())

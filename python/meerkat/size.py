@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import gmid
+from .errors import MeasurementError
+from .noise import logical_lines
 from .design import width
 from .plan import STACK, TARGETS
 
@@ -127,18 +129,10 @@ class Instance:
 
 
 def _logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path}: continuation line before any statement")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return logical_lines(Path(path).read_text())
+    except MeasurementError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def read_cells(paths):

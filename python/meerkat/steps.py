@@ -1,14 +1,14 @@
 """Post step of the datasheet's steps bench: the rebound of OUT after full-range follower steps."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .errors import MeasurementError, RawFileError
+from .errors import MeasurementError
+from .post import report_whole
 from .raw import read_raw
 
 MODES = ("fast", "slow")
@@ -109,20 +109,7 @@ def main(argv=None):
     if not folder:
         parser.error("give the run folder, or set SIGNOFF_DIR")
 
-    # Unlike the loop post, a figure that can't be taken voids the run: these only print, and
-    # a missing one would go unnoticed in the datasheet runs.
-    try:
-        figures = step_figures(folder)
-    except (MeasurementError, RawFileError) as error:
-        print(f"error: meerkat.steps: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: meerkat.steps: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report_whole("meerkat.steps", step_figures, folder)
 
 if __name__ == "__main__":
     sys.exit(main())
