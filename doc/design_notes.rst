@@ -520,6 +520,11 @@ The top sources and their VBPS diode carry about 70 mV of degeneration each.
      - 16.5
      - 120.9
      - 54.6
+   * - 21 kOhm more under the mirror in slow mode
+     - 54.8
+     - 16.4
+     - 74.1
+     - 46.1
 
 Figures in nV/rtHz at tt. The first attempt at the top sources left their VBPS diode
 undegenerated, so the sources ran at 13 uA against 23 uA at ff_hot and the supply current rose
@@ -527,6 +532,14 @@ by 250 uA; the diode now has its own rppd in the same ratio. With the changes, a
 mode with the input at 0 V, PP is 0.367 V and the p pair's VSG 0.503 V, so its VSD is 0.136 V,
 4.2 UT. The mirror keeps 57 mV above its VDSsat at ff_hot with the follower at mid-supply, and
 the p pair now gives most of the fast-mode noise at 1 kHz (57 % at tt).
+
+Drawn and extracted with the VCP and adder changes below, slow mode still read 124.0 nV/rtHz at
+1 kHz at tt against its 120 nV/rtHz target, with the mirror at 70 % of the power, because at a
+tenth of the current the same resistor gives little degeneration (gm R near 0.4). The mirror's
+sources now reach VSS through a second rppd of 21 kOhm each (XRM10, XRM11), which an nMOS switch at
+MODE shorts in fast mode (XMS8, XMS9). In slow mode that gives 0.11 V of drop at 4.3 uA, the mirror
+keeps 33 to 37 mV above its VDSsat at ff_hot (``make size MODE=slow``), and the slow-mode gain
+rose from 86.1 to 90.2 dB at its worst corner (bench loop, schematic).
 
 VCN leg eight times stronger in fast mode
 -----------------------------------------
