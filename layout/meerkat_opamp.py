@@ -634,7 +634,7 @@ def draw_summing(layout):
     d.hwire("Metal3", vabp_x - 0.2, right_pad_x, vabp_y, 0.4)
     pad(right_pad_x, vabp_y, "VABP")
 
-    # bottom band: nMOS, y 2 to 38
+    # bottom band: nMOS, y 2 to 42
 
     # The bottom mirror is two rows of 10 um fingers, ABBA over BAAB, with the gates facing
     # across one strap. Its source nets SM and SP part each row where the device changes.
@@ -688,14 +688,10 @@ def draw_summing(layout):
     mirror_gate_y = (lower_gate_y + upper_gate_y) / 2
 
     # Degeneration XRM8 and XRM9 over the mirror, alike and side by side, their SM and SP ends on
-    # the left and VSS ends dropping to the rail on the right. Either can grow by 15 % to the right.
+    # the left and their SM2 and SP2 ends on the right, at the mode switches.
     bottom_resistors = {}
     for name, net, bottom in (("XRM8", "SM", mirror_top + 1.6), ("XRM9", "SP", mirror_top + 4.6)):
         bottom_resistors[net] = resistor(2, 32, 5.2, bottom)
-    vss_x = bottom_resistors["SM"]["right"]
-    d.vwire("Metal1", vss_x, bottom_resistors["SM"]["y"] - 0.15, bottom_resistors["SP"]["y"] + 0.15, 0.3)
-    d.via(vss_x, bottom_resistors["SM"]["y"], "Metal1", "Metal3")
-    d.vwire("Metal3", vss_x, 3.0, bottom_resistors["SM"]["y"] + 0.2, 0.4)
     for net, step in (("SM", 0.0), ("SP", 1.0)):
         head_x, head_y = bottom_resistors[net]["left"], bottom_resistors[net]["y"]
         riser_x = head_x + step
@@ -707,6 +703,58 @@ def draw_summing(layout):
         for y in stops:
             d.via(riser_x, y, "Metal2", "Metal3")
             bus_reach[y].append(riser_x)
+
+    # mode switches XMS8 (A, drain SM2) and XMS9 (B, drain SP2) beside the resistor ends, sharing
+    # their middle VSS strip, with the VSS drop to the rail on that strip
+    switches = row("nmosHV", "20u", "0.45u", "AB", 38.7, mirror_top + 1.5, True)
+    switch_top = switches[0]["top"]
+    drains = {"SM": switches[0]["strips"][1], "SP": switches[1]["strips"][1]}
+    vss_strips = switches[0]["strips"][0::2] + switches[1]["strips"][2:]
+    d.box("ThickGateOx", switches[0]["left"] - 0.27, mirror_top, switches[-1]["right"] + 0.27, switch_top + 1.0)
+
+    # The two drain routes land on their strips at the same height and have the same length, so
+    # the 40 uA of fast mode sees the same wiring from SM2 and from SP2.
+    land_y = (bottom_resistors["SM"]["y"] + bottom_resistors["SP"]["y"] + drains["SP"] - drains["SM"]) / 2
+    for net, drain_x in drains.items():
+        end_x, end_y = bottom_resistors[net]["right"], bottom_resistors[net]["y"]
+        d.via(end_x, end_y, "Metal1", "Metal2")
+        d.hwire("Metal2", end_x - 0.2, drain_x + 0.2, end_y, 0.4)
+        d.vwire("Metal2", drain_x, min(end_y, land_y) - 0.2, max(end_y, land_y) + 0.2, 0.4)
+        d.via(drain_x, land_y, "Metal1", "Metal3")
+
+    switch_vss_y = switches[0]["bottom"] + 5.0
+    for strip in vss_strips:
+        strip_via(strip, switch_vss_y)
+    d.hwire("Metal2", vss_strips[0] - 0.2, vss_strips[-1] + 0.2, switch_vss_y, 0.4)
+    d.via(vss_strips[1], switch_vss_y, "Metal2", "Metal3")
+    d.vwire("Metal3", vss_strips[1], 3.0, switch_vss_y + 0.2, 0.6)
+
+    mode_y = gate_strap([g for device in switches for g in device["gates"]], switch_top, 1)
+    mode_x = sum(switches[-1]["gates"][-1]) / 2
+    d.via(mode_x, mode_y, "Metal1", "Metal2")
+    d.hwire("Metal2", mode_x - 0.2, right_pad_x, mode_y, 0.4)
+    d.via(right_pad_x, mode_y, "Metal2", "Metal3")
+    pad(right_pad_x, mode_y, "MODE")
+
+    # Slow-mode degeneration XRM10 and XRM11 over the switches, alike and side by side, their SM2
+    # and SP2 ends on the right and VSS ends on the left with a drop of their own. Either can grow
+    # by 15 % to the right.
+    slow_resistors = {}
+    for name, net, bottom in (("XRM10", "SM", mode_y + 1.2), ("XRM11", "SP", mode_y + 2.7)):
+        slow_resistors[net] = resistor(0.5, 40, 5.2, bottom)
+    for net, drain_x in drains.items():
+        end_x, end_y = slow_resistors[net]["right"], slow_resistors[net]["y"]
+        d.vwire("Metal3", drain_x, land_y, end_y + 0.2, 0.4)
+        d.via(drain_x, end_y, "Metal2", "Metal3")
+        d.hwire("Metal2", drain_x - 0.2, end_x + 0.2, end_y, 0.4)
+        d.via(end_x, end_y, "Metal1", "Metal2")
+    slow_vss_x, slow_drop_x = slow_resistors["SM"]["left"], 3.9
+    low_y, high_y = slow_resistors["SM"]["y"], slow_resistors["SP"]["y"]
+    d.vwire("Metal1", slow_vss_x, low_y - 0.15, high_y + 0.15, 0.3)
+    d.via(slow_vss_x, low_y, "Metal1", "Metal2")
+    d.hwire("Metal2", slow_drop_x - 0.2, slow_vss_x + 0.2, low_y, 0.4)
+    d.via(slow_drop_x, low_y, "Metal2", "Metal3")
+    d.vwire("Metal3", slow_drop_x, 3.0, low_y + 0.2, 0.4)
 
     # bottom cascodes XM6 (A, PM to LN) and XM7 (B, PP to GN), ABBA
     for device in bottom_cascodes:
@@ -1907,7 +1955,7 @@ LEGS = {
     "VABN": [("bias", 0), ("output", 0)],
     "EN": [("bias", 0), ("comp", 0), ("output", 0)],
     "ENB": [("bias", 0), ("input", 0), ("summing", 0), ("comp", 0), ("output", 0)],
-    "MODE": [("bias", 0), ("comp", 0), ("output", 0), ("output", 1)],
+    "MODE": [("bias", 0), ("summing", 0), ("comp", 0), ("output", 0), ("output", 1)],
     "MODEB": [("bias", 0), ("comp", 0), ("output", 0), ("output", 1)],
     "GP": [("summing", 0), ("comp", 0), ("output", 0)],
     "GN": [("summing", 0), ("comp", 0), ("output", 0)],
