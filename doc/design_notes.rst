@@ -695,3 +695,31 @@ gates and the extracted wiring couple NP and OUT into it. A capacitor from VCP t
 and the worst fast-mode gain margin from 10.1 to 11.2 dB. VCP now has 2 pF of pMOS gate to VDD
 (XM11 of meerkat_summing), which adds about 130 ns to VCP's fall after EN in fast mode; VCP still
 settles within 0.6 to 0.83 us (schematic).
+
+The model row on the finished core
+----------------------------------
+With the VCP capacitor, the tail is gone and the core settles its 10 mV step in 84, 114, 101 and
+84 ns at tt, ss_cold, ss_hot and ff_hot (model bench, extracted). At these times the 0.1 % band is
+crossed where the residue is a few microvolts, and row model_settle became fragile: the model
+settled in 91, 139, 94 and 95 ns, 21.4 % off at ss_cold, and in the run before the slow-mode
+degeneration, whose switches barely touch fast mode, 40.5 % off at ff_hot (67 against 94 ns).
+Three attempts are recorded.
+
+#. The first run of the redrawn core missed by 37.4 % at ss_hot. The cause was the VCP tail of
+   the previous note, and the capacitor fixed ss_hot (6.6 %).
+#. The second run missed at ff_hot and ss_cold, 40.5 and 22.0 %. A step computed from the
+   open-loop response alone (an inverse transform of T / (1 + T), in a scratch script) reproduces
+   the model within 1 ns at every corner, so the model follows its fit. The same transform of the
+   closed follower's own AC response gives 84, 115, 101 and 67 ns, within 2 ns of the transient at
+   every corner. The difference is the common-mode path: the loop bench breaks the loop at INN with
+   INP held, so its loop gain carries half of the input stage's common-mode gain with the wrong
+   sign for a follower, whose inputs move together. Near the hand-over that path has its own slow
+   part, a few uV in a 10 mV step.
+#. Fitting, in a scratch script, a loop gain that takes the follower's equivalent loop gain
+   H / (1 - H) above a hundredth of the crossing, with fit spans of 2, 4 and 8 times the crossing,
+   gave errors of 1 to 7 % at three corners but 29 %, 23 % and 21 % at the fourth, a different
+   corner for each span. The model's poles above the crossing do not follow the response to the
+   0.01 % level that the 0.1 % time needs here, and the fit is not changed.
+
+The row stays in ``signoff/pending`` with the figures of the last run. In the same run the model
+settles the 1.5 V steps within 2.1 to 16.2 % of the core and the 100 pF step within 0.7 to 17.4 %.
