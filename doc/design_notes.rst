@@ -709,9 +709,10 @@ Three attempts are recorded.
    the previous note, and the capacitor fixed ss_hot (6.6 %).
 #. The second run missed at ff_hot and ss_cold, 40.5 and 22.0 %. A step computed from the
    open-loop response alone (an inverse transform of T / (1 + T), in a scratch script) reproduces
-   the model within 1 ns at every corner, so the model follows its fit. The same transform of the
-   closed follower's own AC response gives 84, 115, 101 and 67 ns, within 2 ns of the transient at
-   every corner. The difference is the common-mode path: the loop bench breaks the loop at INN with
+   the model within 1 ns at every corner, so the model follows its fit. The same transform with
+   the follower's equivalent loop gain H / (1 - H), from an AC run of the closed follower, in
+   place of T above a hundredth of the crossing gives 84, 115, 101 and 67 ns, within 2 ns of the
+   transient at every corner. The difference is the common-mode path: the loop bench breaks the loop at INN with
    INP held, so its loop gain carries half of the input stage's common-mode gain with the wrong
    sign for a follower, whose inputs move together. Near the hand-over that path has its own slow
    part, a few uV in a 10 mV step.
