@@ -657,7 +657,10 @@ the rebound to 97 mV at ff_hot, but their leakage at rest took the slow-mode gai
 rising steps ring (up to 271 mV) and left 6 to 7 dB of gain margin. Top sources at about 40 uA
 moved the class-AB point and made ff_hot worse (265 mV). None is in the circuit, and the datasheet
 gives the rebound in both directions at every corner (bench steps). The lever left is the gate
-charge of the off input device landing on PT.
+charge of the off input device landing on PT. On the finished core the falling step rebounds by
+94, 33, 65 and 54 mV at tt, ss_cold, ss_hot and ff_hot (datasheet runs, extracted), against 137,
+53, 97 and 105 mV on the signed-off core; the clamp on PT and the compensation split both act on
+this path.
 
 Wake-up soon after power-down
 -----------------------------
@@ -678,7 +681,10 @@ a first wake-up's dip and 3 % of its peak supply at every corner (schematic of t
 core with the clamps), at no cost to the loop, the quiescent current or the rebound above. Note
 that the wakeup bench's first wake-up starts with PT at 0 V only through the 1 TOhm shunts.
 Without them the power-down operating point at ss_cold leaves PT at 1.48 V, so before the clamps
-most wake-ups in use looked like this case.
+most wake-ups in use looked like this case. On the finished core the settled re-wake moves OUT by
+121, 168, 113 and 92 mV at tt, ss_cold, ss_hot and ff_hot, against 196, 223, 178 and 167 mV for a
+first wake-up, and its supply peak is within 12 % of a first wake-up's (datasheet runs, bench
+pulses, extracted).
 
 The model missed the extracted core at ss_hot
 ---------------------------------------------

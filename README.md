@@ -55,11 +55,12 @@ that the pMOS pair still has headroom when it hands over.
 The summing stage is a folded cascode. Both pairs fold their signal currents into the top and
 bottom cascode branches, whose outputs GP and GN drive the output devices directly. The bottom
 branch ends in a mirror that turns the two halves into one output, and the cascodes are long and
-run below moderate inversion, so the stage gives most of the open-loop gain. The bottom mirror and
-the top current sources carry rppd degeneration (about 0.17 V and 0.07 V in fast mode), which cuts
-their flicker noise, the largest part of the input noise, by half. The mirror runs near weak
-inversion, so the drop fits under the pMOS pair's drains without taking its headroom near 0 V of
-input. The cascode gates come from VCP and VCN, which the bias block makes as a diode plus an rppd
+run below moderate inversion, so the stage gives most of the open-loop gain. Their flicker noise
+set the input noise, so the bottom mirror and the top current sources carry rppd degeneration
+(about 0.17 V and 0.07 V in fast mode), and slow mode adds 21 kOhm more under the mirror, which a
+switch shorts in fast mode. On the extracted core at tt that takes the input noise at 1 kHz from
+119 to 55 nV/rtHz in fast mode and from 161 to 76 nV/rtHz in slow mode (datasheet runs). The mirror runs near weak inversion, so the drop fits under
+the pMOS pair's drains without taking its headroom near 0 V of input. The cascode gates come from VCP and VCN, which the bias block makes as a diode plus an rppd
 level shift, so each cascode keeps about 0.3 V across its source device.
 
 The output stage is a Monticelli class-AB stage. A floating pair of control transistors, a pMOS
@@ -98,51 +99,76 @@ fell.
 
 ## Results
 
-Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a fresh
-clone of commit 31c4127 with an empty HOME, which took 24 minutes of wall time on 8 cores, most of it
-`signoff run -j 8` on both configurations.
-Both configurations end SIGNOFF PASS, and all three planted faults are caught. The table gives the
-worst corner of each row. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the
-figures that no row gates (slow-mode crossing, slew, settling, noise, CMRR, PSRR, load capacitance,
-quiescent current at every corner) and the curves, each marked with its source and run. The corners
-are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow
-and fast corners with the matching resistor and capacitor corners. Offset is the 3-sigma spread of 100
-mismatch samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
+Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a
+fresh clone of commit CICOMMIT with an empty HOME, which took CIWALL minutes of wall time and
+CICPU CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
+configurations. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml` ends
+SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
+after three recorded attempts, and the rest of the pending list is the gain stage, which is not
+built yet. All three planted faults are caught. The table gives the worst corner of each row. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the figures that no row gates
+(noise and its largest contributors, PSRR from both rails, settling, full-range steps, wake-up
+after a short power-down, bias-node drift, offset at three common modes, load capacitance and
+more) and the curves, each marked with its source and run. The corners are tt (3.3 V, 27 C),
+ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and fast corners
+with the matching resistor and capacitor corners. Offset is the 3-sigma spread of 100 mismatch
+samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
 
 | Row | Limit | Worst figure | Margin | Status |
 |---|---|---|---|---|
-| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.022 mV | 1.98 mV | met |
-| Follower error at the sample instant (function) | at most 2 mV | 0.34 mV at ff_hot | 1.66 mV | met |
-| Open-loop DC gain, fast mode | at least 80 dB | 108.4 dB at ss_hot | 28.4 dB | met |
-| Open-loop DC gain, slow mode | at least 80 dB | 88.5 dB at ss_hot | 8.5 dB | met |
-| Unity-gain frequency, fast mode (ugf_fast, and ugf_fast_extracted of the core) | at least 5 MHz | 6.02 MHz at ss_hot | 1.02 MHz (20 %) | met |
-| Phase margin, fast mode | at least 55 deg | 70.7 deg at ff_hot | 15.7 deg | met |
-| Phase margin, slow mode | at least 55 deg | 74.2 deg at ss_cold | 19.2 deg | met |
-| Wake-up to within 1 mV, fast mode | at most 2 us | 1.12 us at ss_hot | 0.88 us | met |
+| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.024 mV | 1.98 mV | met |
+| Follower error at the sample instant (function) | at most 2 mV | 0.72 mV at ff_hot | 1.28 mV | met |
+| Open-loop DC gain, fast mode | at least 80 dB | 111.5 dB at ss_hot | 31.5 dB | met |
+| Open-loop DC gain, slow mode | at least 80 dB | 90.5 dB at ss_hot | 10.5 dB | met |
+| Unity-gain frequency, fast mode (ugf_fast, and ugf_fast_extracted of the core) | at least 5 MHz | 5.82 MHz at ss_hot | 0.82 MHz (16 %) | met |
+| Phase margin, fast mode | at least 55 deg | 70.0 deg at ss_cold | 15.0 deg | met |
+| Phase margin, slow mode | at least 55 deg | 69.5 deg at tt | 14.5 deg | met |
+| Wake-up to within 1 mV, fast mode | at most 2 us | 0.95 us at ss_hot | 1.05 us | met |
 | Output high, fast mode | at most 150 mV | 3.6 mV at ss_hot | 146 mV | met |
 | Output low, fast mode | at most 150 mV | 4.3 mV at ss_hot | 146 mV | met |
-| Output high, slow mode | at most 150 mV | 11.5 mV at ss_hot | 138 mV | met |
-| Output low, slow mode | at most 150 mV | 13.5 mV at ss_hot | 136 mV | met |
-| Input offset, fast mode, 3 sigma | within 6 mV | 3.67 mV | 2.33 mV | met |
-| Input offset, slow mode, 3 sigma | within 6 mV | 4.97 mV | 1.03 mV | met |
-| Quiescent current, fast mode, tt | at most 700 uA | 461 uA | 239 uA | met |
-| Quiescent current, slow mode, tt | at most 60 uA | 42.7 uA | 17.3 uA | met |
-| Model against the extracted core, 0.1 % settling of a 10 mV step, fast mode | at most 15 % | 10.5 % at ss_hot | 4.5 % | met |
-| Power-down current, ff_hot (stretch) | at most 50 nA | 20.2 nA | 29.8 nA | met |
-| Input gm deviation, fast mode (stretch) | at most 10 % | 14.7 % at ff_hot | -4.7 % | missed |
-| Input gm deviation, slow mode (stretch) | at most 10 % | 19.6 % at ff_hot | -9.6 % | missed |
+| Output high, slow mode | at most 150 mV | 11.8 mV at ss_hot | 138 mV | met |
+| Output low, slow mode | at most 150 mV | 13.5 mV at ss_hot | 137 mV | met |
+| Input offset, fast mode, 3 sigma | within 6 mV | 2.00 mV | 4.00 mV | met |
+| Input offset, slow mode, 3 sigma | within 6 mV | 2.57 mV | 3.43 mV | met |
+| Quiescent current, fast mode, tt | at most 700 uA | 491 uA | 209 uA | met |
+| Quiescent current, slow mode, tt | at most 60 uA | 42.6 uA | 17.4 uA | met |
+| Model against the extracted core, 0.1 % settling of a 10 mV step, fast mode | at most 15 % | 21.4 % at ss_cold | -6.4 % | unmet, pending |
+| Power-down current, ff_hot (stretch) | at most 50 nA | 20.1 nA | 29.9 nA | met |
+| Input gm deviation, fast mode (stretch) | at most 10 % | 8.7 % at ff_hot | 1.3 % | met |
+| Input gm deviation, slow mode (stretch) | at most 10 % | 9.4 % at ff_hot | 0.6 % | met |
 
 Gain is taken at mid-supply. Crossing and margins are the worst over the follower at 0.3 V, VDD/2 and
 VDD - 0.3 V, and the phase margin is the worst over every 0 dB crossing. The same run's loop bench
-prints gain margins of 11.6 to 12.5 dB in fast mode and 14.5 to 17.7 dB in slow mode over the
-corners. Its wakeup bench prints an output dip after EN of 145 to 186 mV and a peak supply current
-of 0.63 to 1.22 mA. The model row compares the Verilog-A model, with the parameters that its bench
-takes from the extracted core at the corner, against that core. The faults caught in that run are
-the VCP clamp on the wrong enable polarity (fails wake_fast), the cascode compensation capacitors
-drawn at half their length (fails pm_fast) and an open MODE leg in the layout (fails LVS). The two
-stretch rows that are missed stay in `signoff/pending` with their best figures, and the failures met
-on the way are in [doc/design_notes.rst](doc/design_notes.rst), including the crossed corners that
-`make crossed` runs outside CI.
+prints gain margins of 10.9 to 12.0 dB in fast mode and 17.1 to 20.4 dB in slow mode over the
+corners. Its wakeup bench prints an output excursion after EN of 164 to 219 mV, a peak supply
+current of 0.87 to 1.43 mA, and a largest move of the class-AB and cascode bias nodes after 1.5 us of
+0.19 mV. The model row compares the Verilog-A model, with the parameters that its bench takes from
+the extracted core at the corner, against that core. The core now settles in 84 to 114 ns, where a
+tail of a few microvolts decides the 0.1 % time, and the model misses it at ss_cold; the design
+notes give the cause and the three attempts. The faults caught in that run are the VCP clamp on the
+wrong enable polarity (fails wake_fast), the cascode compensation capacitors drawn at half their
+length (fails pm_fast) and an open MODE leg in the layout (fails LVS).
+
+Revision B had targets of its own beyond the rows, from the review of the signed-off core. These
+figures are from the datasheet's runs of the same commit on the extracted core at tt, except the
+settling, which is the model bench's.
+
+| Target | Goal | Figure | Status |
+|---|---|---|---|
+| Input noise at 1 kHz, fast mode, tt | at most 60 nV/rtHz | 54.9 nV/rtHz | met |
+| Input noise at 1 kHz, slow mode, tt | at most 120 nV/rtHz | 75.8 nV/rtHz | met |
+| 0.1 % settling of a 10 mV step, tt | at most 130 ns | 84 ns | met |
+| 0.1 % settling of a 10 mV step, every corner | at most 180 ns | 114 ns at ss_cold | met |
+| PSRR from VDD at 100 kHz, fast mode | at least 60 dB | 46.6 dB (42.8 dB from VSS) | not met |
+| PSRR from VDD at 100 kHz, slow mode | at least 40 dB | 25.2 dB (18.6 dB from VSS) | not met |
+| Class-AB and cascode bias nodes after 1.5 us from EN | within 5 mV | 0.19 mV at ss_hot | met |
+| Fast-mode gain margin, every corner and common mode | at least 10 dB | 10.9 dB at ss_cold | met |
+
+The PSRR targets are not met after three recorded attempts, because moving more of the
+compensation towards VSS takes the fast-mode gain margin under 10 dB; the design notes give the
+attempts and their figures. The failures met on the way are in
+[doc/design_notes.rst](doc/design_notes.rst), and the review findings with the test or run that
+covers each are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Getting started
 
