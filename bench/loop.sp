@@ -1,6 +1,12 @@
-meerkat_opamp follower loop gain, both modes, three common modes
+meerkat_opamp follower loop gain, both modes, across the input range
 
 .param low=0.3 mid={vdd/2} high={vdd-0.3}
+
+* through the tail's hand-over between the pairs, every 0.025 VDD from 0.45 to 0.85 VDD
+.param c450={0.45*vdd} c475={0.475*vdd} c525={0.525*vdd} c550={0.55*vdd} c575={0.575*vdd}
+.param c600={0.6*vdd} c625={0.625*vdd} c650={0.65*vdd} c675={0.675*vdd} c700={0.7*vdd}
+.param c725={0.725*vdd} c750={0.75*vdd} c775={0.775*vdd} c800={0.8*vdd} c825={0.825*vdd}
+.param c850={0.85*vdd}
 .param fast=1 slow=0
 .param cm=mid speed=fast
 
@@ -43,7 +49,7 @@ set num_threads=1
 set filetype=binary
 save out fb
 foreach mode fast slow
-  foreach place low mid high
+  foreach place low mid high c450 c475 c525 c550 c575 c600 c625 c650 c675 c700 c725 c750 c775 c800 c825 c850
     alterparam speed = $mode
     alterparam cm = $place
     reset

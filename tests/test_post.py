@@ -39,7 +39,13 @@ def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
 
 
-# (DC gain, first, second and third pole) for each mode and common mode
+# the loop bench's common modes: the two ends and mid-supply, then every 0.025 VDD through the
+# tail's hand-over from 0.45 to 0.85 VDD
+HANDOVER = [f"c{step}" for step in range(450, 851, 25) if step != 500]
+PLACES = ["low", "mid", "high"] + HANDOVER
+
+# (DC gain, first, second and third pole) for each mode and common mode. Through the hand-over
+# the loops are those at mid-supply, except one each that crosses lowest or with least margin.
 LOOPS = {
     ("fast", "low"): (1e4, 600.0, 30e6, 200e6),
     ("fast", "mid"): (3e4, 300.0, 20e6, 300e6),
@@ -48,6 +54,11 @@ LOOPS = {
     ("slow", "mid"): (5e4, 15.0, 1.5e6, 20e6),
     ("slow", "high"): (2e4, 40.0, 3e6, 30e6),
 }
+for mode in ("fast", "slow"):
+    for place in HANDOVER:
+        LOOPS[mode, place] = LOOPS[mode, "mid"]
+LOOPS["fast", "c625"] = (1e4, 300.0, 20e6, 300e6)
+LOOPS["slow", "c575"] = (5e4, 15.0, 0.6e6, 20e6)
 
 
 @pytest.fixture
@@ -76,13 +87,18 @@ def test_loop_figures(loop_folder, capsys):
     # the gain is read at the lowest swept frequency, 1 Hz
     assert printed["gain_fast_db"] == pytest.approx(20 * math.log10(abs(two_pole(*LOOPS["fast", "mid"])[0])), abs=0.01)
     assert printed["gain_slow_db"] == pytest.approx(20 * math.log10(abs(two_pole(*LOOPS["slow", "mid"])[0])), abs=0.01)
-    fast = {place: crossing(*LOOPS["fast", place]) for place in ("low", "mid", "high")}
-    slow = {place: crossing(*LOOPS["slow", place]) for place in ("low", "mid", "high")}
+    fast = {place: crossing(*LOOPS["fast", place]) for place in PLACES}
+    slow = {place: crossing(*LOOPS["slow", place]) for place in PLACES}
     assert printed["ugf_fast_mhz"] == pytest.approx(min(f for f, _, _ in fast.values()) / 1e6, rel=0.02)
     assert printed["pm_fast_deg"] == pytest.approx(min(m for _, m, _ in fast.values()), abs=0.5)
     assert printed["pm_slow_deg"] == pytest.approx(min(m for _, m, _ in slow.values()), abs=0.5)
     assert printed["gain_margin_fast_db"] == pytest.approx(min(g for _, _, g in fast.values()), abs=0.2)
     assert printed["gain_margin_slow_db"] == pytest.approx(min(g for _, _, g in slow.values()), abs=0.2)
+
+    # the worst crossing and margin lie in the hand-over, which the three common modes miss
+    assert printed["ugf_fast_mhz"] == pytest.approx(fast["c625"][0] / 1e6, rel=0.02)
+    assert printed["pm_slow_deg"] == pytest.approx(slow["c575"][1], abs=0.5)
+    assert printed["pm_slow_deg"] < min(slow[place][1] for place in ("low", "mid", "high")) - 10
 
 
 def test_folder_from_environment(loop_folder, capsys, monkeypatch):

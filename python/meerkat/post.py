@@ -16,6 +16,11 @@ from .raw import read_raw
 MODES = ("fast", "slow")
 COMMON_MODES = ("low", "mid", "high")
 
+# loop.sp also steps the follower through the tail's hand-over, every 0.025 VDD from 0.45 to
+# 0.85 VDD (c450 is 0.45 VDD; 0.5 VDD is mid)
+HANDOVER = tuple(f"c{step}" for step in range(450, 851, 25) if step != 500)
+LOOP_PLACES = COMMON_MODES + HANDOVER
+
 # gm.sp steps the common mode from 0 to vdd in this many equal steps
 GM_STEPS = 20
 GM_FREQUENCY_HZ = {"fast": 100e3, "slow": 10e3}
@@ -48,7 +53,7 @@ def loop_figures(folder):
     """Figures of the loop bench; one that can't be measured holds its MeasurementError."""
     results = {}
     for mode in MODES:
-        for place in COMMON_MODES:
+        for place in LOOP_PLACES:
             path = folder / f"loop_{mode}_{place}.raw"
             freq, gain = loop_gain(path)
             for function in (dc_gain_db, unity_gain_frequency, phase_margin, gain_margin_db):
@@ -67,11 +72,11 @@ def loop_figures(folder):
     return {
         "gain_fast_db": figure("fast", dc_gain_db, ["mid"]),
         "gain_slow_db": figure("slow", dc_gain_db, ["mid"]),
-        "ugf_fast_mhz": figure("fast", unity_gain_frequency, COMMON_MODES, 1e-6),
-        "pm_fast_deg": figure("fast", phase_margin, COMMON_MODES),
-        "pm_slow_deg": figure("slow", phase_margin, COMMON_MODES),
-        "gain_margin_fast_db": figure("fast", gain_margin_db, COMMON_MODES),
-        "gain_margin_slow_db": figure("slow", gain_margin_db, COMMON_MODES),
+        "ugf_fast_mhz": figure("fast", unity_gain_frequency, LOOP_PLACES, 1e-6),
+        "pm_fast_deg": figure("fast", phase_margin, LOOP_PLACES),
+        "pm_slow_deg": figure("slow", phase_margin, LOOP_PLACES),
+        "gain_margin_fast_db": figure("fast", gain_margin_db, LOOP_PLACES),
+        "gain_margin_slow_db": figure("slow", gain_margin_db, LOOP_PLACES),
     }
 
 
