@@ -819,55 +819,68 @@ def draw_summing(layout):
 
 
 def draw_comp(layout):
-    """Four cap_cmim in two columns and the eight switches, in the core's frame."""
+    """Five cap_cmim in two columns and the eight switches, in the core's frame."""
     cell = layout.create_cell("meerkat_comp")
     draw = Drawer(layout, cell)
 
-    # Capacitor lengths in um, all at one width. Each column holds one pair, its VDD-side
-    # capacitor on top, and a pair adds up to 86.4 um.
-    width = 43.2
-    lengths = {"CCP": 32.4, "CCN": 54.0, "CPSLOW": 21.6, "CNSLOW": 64.8}
+    # Capacitor width and length in um, each named by the net on its top plate. The cascode pair
+    # fills the right column, its VDD-side capacitor on top, and adds up to 86.4 um. The left
+    # column holds the slow pair and, at its foot, the gate-to-gate capacitor from GN to GP,
+    # whose bottom plate is a Metal5 island on GP. It is 0.4 um narrower than the rest, which
+    # keeps the island 0.6 um off the OUT sheet under the right column.
+    sizes = {"CCP": (43.2, 32.4), "CCN": (43.2, 54.0), "CPSLOW": (43.2, 21.6), "CNSLOW": (43.2, 21.6),
+             "GN": (42.8, 39.1)}
     pair = 86.4
 
     # top plates inside MIM, read from the kit's own variants, whose inset varies with the length
     declaration = draw.library.layout().pcell_declaration("cmim")
     cap_params, plate_boxes = {}, {}
-    for net, length in lengths.items():
+    for net, (width, length) in sizes.items():
         cap_params[net] = {"w": f"{width:g}u", "l": f"{length:g}u"}
         variant = layout.cell(layout.add_pcell_variant(draw.library, declaration.id(), cap_params[net]))
         plate = variant.bbox_per_layer(draw.layer("TopMetal1"))
         plate_boxes[net] = [round(value * layout.dbu, 3) for value in (plate.left, plate.bottom, plate.right, plate.top)]
 
     # Plates of different nets face each other across every gap, so the gap follows TopMetal1's
-    # 1.64 um space rather than MIM's 0.6 um. A column shorter than a pair has room to spare.
+    # 1.64 um space rather than MIM's 0.6 um. A pair shorter than 86.4 um has room to spare.
     tm_width = tm_space = 1.64
-    need = 0.6
-    for upper, lower in (("CCP", "CCN"), ("CPSLOW", "CNSLOW")):
-        facing = plate_boxes[upper][1] + lengths[lower] - plate_boxes[lower][3]
-        need = max(need, tm_space - facing - (pair - lengths[upper] - lengths[lower]))
+    facing = plate_boxes["CCP"][1] + sizes["CCN"][1] - plate_boxes["CCN"][3]
+    spare = pair - sizes["CCP"][1] - sizes["CCN"][1]
+    need = max(0.6, tm_space - facing - spare)
     gap = round(int(need / 0.05 + 0.999) * 0.05, 3)
     left_x = 86.0
-    right_x = max(174.0 - width, left_x + width + gap)
+    right_x = max(174.0 - sizes["CCP"][0], left_x + sizes["CPSLOW"][0] + gap)
     middle_y = 75.0
     top_y = round(middle_y + gap / 2 + pair / 2, 3)
     bottom_y = round(middle_y - gap / 2 - pair / 2, 3)
 
-    # Cap array: slow pair next to the channel, cascode pair behind it. The upper capacitor of a
-    # column hangs from top_y and the lower one stands on bottom_y, so the outer edges keep their
-    # routes whatever the split.
-    caps = [("CCP", right_x, "upper"), ("CCN", right_x, "lower"), ("CPSLOW", left_x, "upper"),
-            ("CNSLOW", left_x, "lower")]
+    # The slow plates meet the channel on the switch rows' tracks, 3.3 um apart about the middle.
+    # CNSLOW sits low enough that its plate takes its track straight in; CPSLOW hangs from the
+    # top and is reached by a drop. The island under the gate-to-gate capacitor keeps MIM's
+    # Metal5 enclosure and the wide-metal space of 0.6 um from CNSLOW's bottom plate.
+    slow_y = {"CPSLOW": middle_y + 1.65, "CNSLOW": middle_y - 1.65}
+    cnslow_y = int((slow_y["CNSLOW"] - tm_width / 2 - plate_boxes["CNSLOW"][1]) / 0.05) * 0.05
+    island_space = 0.6
+    enclosure = 0.6
+    assert bottom_y + sizes["GN"][1] + 2 * enclosure + island_space <= cnslow_y + 1e-6
+    places = {
+        "CCP": (right_x, round(top_y - sizes["CCP"][1], 3)),
+        "CCN": (right_x, bottom_y),
+        "CPSLOW": (left_x, round(top_y - sizes["CPSLOW"][1], 3)),
+        "CNSLOW": (left_x, round(cnslow_y, 3)),
+        "GN": (left_x, bottom_y),
+    }
     plates = {}
-    for net, x, place in caps:
-        y = round(top_y - lengths[net], 3) if place == "upper" else bottom_y
+    for net, (x, y) in places.items():
         draw.pcell("cmim", cap_params[net], x, y)
         left, bottom, right, top = plate_boxes[net]
         plates[net] = (x + left, y + bottom, x + right, y + top)
 
-    # bottom plates, one Metal5 sheet on OUT out to the core's right edge
-    enclosure = 0.6
-    out_right = right_x + width + enclosure
-    draw.box("Metal5", left_x - enclosure, bottom_y - enclosure, out_right, top_y + enclosure)
+    # bottom plates on OUT, one Metal5 sheet out to the core's right edge around the island
+    out_right = right_x + sizes["CCP"][0] + enclosure
+    island_top = places["GN"][1] + sizes["GN"][1] + enclosure
+    draw.box("Metal5", left_x - enclosure, island_top + island_space, out_right, top_y + enclosure)
+    draw.box("Metal5", right_x - enclosure, bottom_y - enclosure, out_right, island_top + island_space)
     draw.label("Metal5", out_right - 0.3, middle_y, "OUT")
 
     # channel stacks sit 0.6 um off the Metal5 sheet
@@ -884,7 +897,7 @@ def draw_comp(layout):
     for net, sign in (("CCP", 1), ("CCN", -1)):
         x1, y1, x2, y2 = plates[net]
         edge = y2 if sign > 0 else y1
-        outer = max(plates[n][3] for n in ("CCP", "CPSLOW")) if sign > 0 else min(plates[n][1] for n in ("CCN", "CNSLOW"))
+        outer = max(plate[3] for plate in plates.values()) if sign > 0 else min(plate[1] for plate in plates.values())
         route_y = round(outer + sign * (tm_space + tm_width / 2), 3)
         centre = (x1 + x2) / 2
         draw.hwire("TopMetal1", stack_x - tm_width / 2, centre + 2.5, route_y, tm_width)
@@ -893,10 +906,9 @@ def draw_comp(layout):
         port(stack_x, route_y, net)
         ends[net] = route_y
 
-    # Slow caps: TopMetal1 stubs into the channel on the switch rows' tracks, 3.3 um apart about
-    # the middle. A plate that stops short of its track is reached by a TopMetal1 drop down the
-    # column's side, 1.64 um off the other plate, with its stack moved under the drop.
-    slow_y = {"CPSLOW": middle_y + 1.65, "CNSLOW": middle_y - 1.65}
+    # Slow caps: TopMetal1 stubs into the channel on their tracks. A plate that stops short of
+    # its track is reached by a TopMetal1 drop down the column's side, 1.64 um off the other
+    # plates, with its stack moved under the drop.
     drop_x = round(plates["CNSLOW"][0] - tm_space - tm_width / 2 - 0.01, 2)
     slow_x = {}
     for net, y in slow_y.items():
@@ -1034,6 +1046,22 @@ def draw_comp(layout):
         draw.hwire("Metal2", x - 0.15, pad_x, end_y, 0.3)
         draw.via(pad_x, end_y, "Metal2", "Metal3")
         port(pad_x, end_y, net)
+
+    # Gate-to-gate capacitor. The top plate comes out on GN by a TopMetal1 stub into the channel,
+    # between the bias block's Metal4 legs at 48.3 and 56.0 um, and a Metal3 drop to the GN pad.
+    # The island takes GP from the output stage's GP strip (Metal4 at x 170.5) by a Metal4 run
+    # under the right column into its east margin, clear of the MIM.
+    gate_y = 52.0
+    x1, y1, x2, y2 = plates["GN"]
+    draw.box("TopMetal1", pad_x - tm_width / 2, gate_y - tm_width / 2, x1 + 0.5, gate_y + tm_width / 2)
+    draw.via(pad_x, gate_y, "Metal3", "TopMetal1")
+    draw.vwire("Metal3", pad_x, gate_ends[1][3], gate_y, 0.3)
+    island_x = left_x + sizes["GN"][0] + enclosure / 2
+    island_y = 50.0
+    for y in (island_y - 0.6, island_y, island_y + 0.6):
+        draw.via(island_x, y, "Metal4", "Metal5")
+    draw.box("Metal4", island_x - 0.2, island_y - 0.8, island_x + 0.2, island_y + 0.8)
+    draw.hwire("Metal4", island_x - 0.2, 170.8, island_y, 0.6)
 
     # NWell on VDD, tied along the top; rails in Metal3
     rail_left, rail_right = 71.0, 83.5

@@ -12,9 +12,16 @@ XC1 CCN OUT cap_cmim w=43.2u l=54u
 * it closed an inner loop through the cascodes' small slow-mode gm that rang at 15 to 25 MHz
 * whenever the output stage carried the load current near a rail.
 XC2 CPSLOW OUT cap_cmim w=43.2u l=21.6u
-XC3 CNSLOW OUT cap_cmim w=43.2u l=64.8u
+XC3 CNSLOW OUT cap_cmim w=43.2u l=21.6u
 XM0 CPSLOW MODE GP VDD sg13_hv_pmos w=4u l=0.45u
 XM1 CNSLOW MODEB GN VSS sg13_hv_nmos w=2u l=0.45u
+
+* Gate-to-gate capacitor, 2.5 pF, with its bottom plate on GP. The p pair's signal lands on GN
+* alone, and while OUT sources the load the output nMOS idles near its minimum, so the only
+* other path on to GP is the control nMOS, which is narrow in slow mode. Across the gates the
+* capacitor carries that signal near the slow-mode crossing. It shares the left column of the
+* array with the slow pair, which is 1.4 pF on each side.
+XC4 GN GP cap_cmim w=42.8u l=39.1u
 
 * fast mode: free plates tied to OUT, so they hold no charge and stay inside the rails
 XM2 CPSLOW MODE OUT VSS sg13_hv_nmos w=1u l=0.45u
