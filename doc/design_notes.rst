@@ -730,3 +730,69 @@ Three attempts are recorded.
 
 The row stays in ``signoff/pending`` with the figures of the last run. In the same run the model
 settles the 1.5 V steps within 2.1 to 16.2 % of the core and the 100 pF step within 0.7 to 17.4 %.
+
+Slow-mode margin through the tail's hand-over
+---------------------------------------------
+The loop bench took the follower at 0.3 V, VDD/2 and VDD - 0.3 V only. Stepped every 0.025 VDD
+from 0.45 to 0.85 VDD as well, the extracted core gave a slow-mode margin of 54.4 deg at tt
+(0.55 VDD) and 52.9 deg at ff_hot (0.625 VDD) (``signoff sim`` of bench loop), and on the crossed
+corners (the loop bench of ``make crossed``) 46.2 deg with fast devices at 3.6 V and -40 C
+(0.575 VDD), 48.6 deg with typical devices there, and 53.9 and 54.7 deg with typical and slow
+devices at 3.6 V and 105 C. A 10 mV follower step at 0.575 VDD with fast devices at 3.6 V and
+-40 C overshot by 21 % (scratch transient on the extracted netlist). Fast mode kept 62.7 deg.
+
+The cause was found on the schematic with scratch AC decks at that corner. Driving the two inputs
+in antiphase gave the same margin within 0.4 deg, so the common-mode path through the tail is not
+it. With the AC drive on one pair's gates at a time, the n pair's share at 0.575 VDD was 37 dB
+under the p pair's, and the p pair's own path lagged 25 deg more at 0.7 MHz, the crossing, than
+at mid-supply. With the load returned to the common mode, so that OUT carries no load current, the
+margin was 65.7 deg at every common mode, and at mid-supply with the load returned to 0.4 VDD,
+so that OUT sources 36 uA, it fell to 45.5 deg. The p pair lands its whole signal on GN. While OUT
+sources the load, the output nMOS idles near its class-AB minimum and the signal has to reach the
+output pMOS through GP, and in slow mode the only path from GN to GP is the narrow control nMOS
+(0.5 um by 4 um, sized against its substrate current), which puts a pole-zero pair near the
+slow-mode crossing. The hand-over only marks the top of the range where the p pair still carries
+the signal, which is why the dip sat just below it.
+
+The attempts, worst slow-mode margin of the schematic over 0.3 V, VDD - 0.3 V and the hand-over
+sweep, at the six corners with the least margin (tt, ff_hot and the four 3.6 V crossings), and
+the fast-mode margin of the one kept over all thirteen supply and temperature corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst slow-mode margin
+   * - none
+     - 44.6 deg
+   * - control nMOS 1.5 um by 4 um in slow mode
+     - 62.6 deg, but the slow-mode DC loop gain turned negative at ff_hot and at 3.6 V and 105 C
+   * - slow pair 2.8 pF on each gate
+     - 44.3 deg
+   * - 1, 1.5 and 2 pF added from GN to GP
+     - 54.5, 58.2 and 61.3 deg
+   * - CNSLOW 2.1 pF and 2.1 pF from GN to GP, in the same area
+     - 63.7 deg
+   * - CNSLOW 1.4 pF and 2.5 pF from GN to GP, as drawn
+     - 66.4 deg, fast mode 62.8 deg
+
+The core now has the 2.5 pF capacitor (XC4 of meerkat_comp). It stands at the foot of the left
+column of the capacitor array, under CNSLOW, which sits on its own track, and its bottom plate is
+a Metal5 island on GP, 0.6 um off the OUT sheet, fed by Metal4 from the output stage's GP strip.
+The core keeps its size. On the extracted core the slow-mode margin is 69.5, 74.1, 73.6 and 67.7
+deg at tt, ss_cold, ss_hot and ff_hot, and the fast-mode gain margin rose from 10.9 to 12.4 dB at
+its worst (bench loop). The crossed corners give at least 66.6 deg in slow mode wherever the
+margin can be read (fast devices at 3.6 V and -40 C). The step above overshoots by 3.7 %, and at 0.575 VDD at tt by 1.8 % against
+8.0 %. On the schematic at the four locked corners the change also cut the wake-up's peak supply
+current at ss_cold from 1.55 to 0.79 mA and the worst function error at ff_hot from 0.51 to
+0.35 mV, and moved slow-mode PSRR from VSS at 100 kHz at tt from 18.9 to 22.9 dB, with PSRR from
+VDD unchanged (scratch runs of benches wakeup, function and rejection).
+
+One case stays open. With fast devices, wcs passives, 3.6 V and 105 C (crossed corner
+ff_hot_slowpass), in slow mode at 0.45 and 0.475 VDD, the open loop's DC gain is negative, 118 to
+123 dB at -180 deg below 0.01 Hz, before this change as after it. The loop post refuses such a
+sweep, so the crossed run prints no slow-mode margin there. At the crossing the margin is 78.6
+and 77.4 deg, and a 10 mV follower step there settles with no overshoot (scratch transient), so
+the follower is stable. Its cause was not traced in this change. The note on the open-loop
+gain's sign at ff_hot found the same symptom from the control nMOS's substrate current, which
+the narrow slow-mode device holds off at the four locked corners.

@@ -25,7 +25,8 @@ on the way, with their figures, are in the design notes.
      - Phase margin budgeted at typical. At ff_hot with the smallest Cc the inner poles near
        32 MHz leave about 47 degrees.
      - high
-     - Phase margin is checked at every corner, at three common modes and at every 0 dB crossing.
+     - Phase margin is checked at every corner, at every 0 dB crossing and at nineteen common
+       modes, through the tail's hand-over as well as at both ends of the range.
        The output stage runs 300 uA in fast mode and the cascoded Miller capacitors return at the
        folding nodes, which puts a left-half-plane zero near the crossing.
      - row pm_fast (bench loop)
@@ -36,7 +37,7 @@ on the way, with their figures, are in the design notes.
      - Input gm over the whole range and 2.8 pF to each cascode source. The tail was later cut to
        32 uA for gain margin (R14), which leaves the lowest crossing at ss_hot with about 20 %
        margin on the extracted core.
-     - row ugf_fast (bench loop, lowest of three common modes), row ugf_fast_extracted of the
+     - row ugf_fast (bench loop, lowest of its nineteen common modes), row ugf_fast_extracted of the
        drawn core, ugf_min_fast_mhz of bench gm
    * - R3
      - Bias nodes slower than the wake-up budget (VBPS near 300 ns at ss_cold).
@@ -57,7 +58,7 @@ on the way, with their figures, are in the design notes.
    * - R5
      - The core does not fit 120 x 120 um.
      - high as a budget
-     - The core is drawn at 175 x 146 um, with the four capacitors over the bias block and between
+     - The core is drawn at 175 x 146 um, with the five capacitors over the bias block and between
        the output bands, and a channel between the columns for the compensation switches and the
        routes.
      - meerkat_opamp.area_um2 of ``signoff run signoff/meerkat_core.toml``
@@ -212,8 +213,8 @@ on the way, with their figures, are in the design notes.
      - Slow-mode PSRR of 21 dB at 100 kHz, because Cc is split equally between nodes that follow
        VDD and VSS.
      - medium
-     - The cascode capacitors split 2.1 pF to 3.5 pF towards VSS and the slow pair a quarter to
-       three quarters. Further towards VSS the gain margin fell under 10 dB; the 60 and 40 dB
+     - The cascode capacitors split 2.1 pF to 3.5 pF towards VSS, and the slow pair is 1.4 pF on
+       each gate (H1). Further towards VSS the gain margin fell under 10 dB; the 60 and 40 dB
        targets are not met (design notes, three attempts).
      - the datasheet's rejection figures, both rails, and the gain margins of bench loop
    * - F4
@@ -257,3 +258,9 @@ on the way, with their figures, are in the design notes.
      - low
      - The datasheet gives PSRR from VSS beside PSRR from VDD.
      - the datasheet's rejection bench
+   * - H1
+     - Slow-mode margin 46 deg just below the hand-over while OUT sources the load (ff, 3.6 V,
+       -40 C).
+     - high
+     - 2.5 pF from GN to GP carries the p pair's signal on to the output pMOS.
+     - row pm_slow at nineteen common modes, ``make crossed``

@@ -600,7 +600,7 @@ def build():
     model = SIGNOFF_RUN
     extra = [figure_row("Unity-gain frequency, slow mode", "MHz", model, "model", "ugf_slow_mhz")]
     for mode in MODES:
-        extra.append(figure_row(f"Gain margin, {mode} mode, worst of three common modes", "dB", SIGNOFF_RUN, "loop",
+        extra.append(figure_row(f"Gain margin, {mode} mode, worst over the loop bench's common modes", "dB", SIGNOFF_RUN, "loop",
                                 f"gain_margin_{mode}_db"))
     for mode in MODES:
         extra.append(figure_row(f"Slew rate rising, {mode} mode", "V/us", model, "model", f"slew_up_{mode}_v_per_us"))

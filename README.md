@@ -9,7 +9,8 @@ power-down in 2 us.
 The circuit is hand-written SPICE in five blocks, made of the kit's sg13_hv MOS devices, rppd resistors
 and cap_cmim capacitors. A complementary input stage with constant-gm current switching drives a
 folded-cascode summing stage, which drives a Monticelli class-AB output stage. Cascoded Miller capacitors
-compensate the loop in fast mode, and slow mode adds plain Miller capacitors at the output gates. Every
+compensate the loop in fast mode, slow mode adds plain Miller capacitors at the output gates, and a
+capacitor between the output gates carries the signal from one to the other in both modes. Every
 device is sized from gm/ID tables of the sg13_hv transistors, which `make gmid` builds and `make size`
 compares with the simulated operating point. The whole amplifier is drawn as one core of 175 x 146 um by
 `layout/meerkat_opamp.py`, and every bench simulates the core as extracted from that layout.
@@ -30,7 +31,8 @@ compares with the simulated operating point. The whole amplifier is drawn as one
                          | NP, PP  | GP, GN  |           |        |
                       +--+---------+---------+-----------+--+     |
                       | meerkat_comp: Cc at NP and PP, slow |<----+
-                      | mode adds Cc at GP and GN           |
+                      | mode adds Cc at GP and GN, and C    |
+                      | from GN to GP                       |
                       +-------------------------------------+
 ```
 
@@ -38,7 +40,7 @@ compares with the simulated operating point. The whole amplifier is drawn as one
 
 The figures of every block's signals at every corner, the curves and the model's parameters are in the
 datasheet, [doc/datasheet.md](doc/datasheet.md). `doc/layout.png` is made from the GDS by `make layout-plot`. The input pairs sit in the left column
-between the two bands of the summing stage, the bias block in the right column under the four
+between the two bands of the summing stage, the bias block in the right column under the five
 capacitors, and the output devices in the bands above and below it.
 
 ## How the circuit works
@@ -72,7 +74,15 @@ completely when the other sources the full load. In slow mode three quarters of 
 is parked. The loop is compensated by Miller capacitors from OUT to the cascode sources, 2.1 pF at
 NP and 3.5 pF at PP, which split the poles without the feed-forward zero of a plain Miller
 capacitor. NP follows VDD and PP follows VSS, so leaning the split towards PP keeps more of the
-supply ripple off OUT. Slow mode adds plain Miller capacitors at GP and GN, 1.4 pF and 4.2 pF.
+supply ripple off OUT. Slow mode adds plain Miller capacitors of 1.4 pF at GP and at GN.
+
+A 2.5 pF capacitor from GN to GP ties the two output gates together near the crossing. The p pair
+lands its whole signal on GN, through PP directly and through the bottom mirror, while the n pair
+lands half of its signal on each gate. When OUT sources the load, the output nMOS idles near its
+class-AB minimum, so the signal on GN has to reach the output pMOS through GP, and the control
+nMOS, which is narrow in slow mode, is too weak to carry it there near the crossing. The capacitor
+carries it instead. This matters most in slow mode with the input above mid-supply and just below
+the hand-over, where the p pair still carries the signal and the follower sources the load.
 
 The bias block takes the 5 uA into IBIAS through a root diode and mirrors it into every reference:
 the tail, the switch level, the cascode levels, the class-AB replicas and the summing stage's
