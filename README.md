@@ -3,8 +3,8 @@
 meerkat-drive is a rail-to-rail class-AB operational amplifier, delivered as a hard macro on IHP SG13G2
 for the analog domain of a microcontroller. It buffers the ADC input during a conversion and serves as a
 general-purpose op-amp, and it is powered only while it is needed. Fast mode reaches 5 MHz of unity-gain
-frequency into 20 pF and 10 kOhm, slow mode runs on about a tenth of the current, and the macro wakes from
-power-down in 2 us.
+frequency into 20 pF and 10 kOhm, slow mode runs on about a tenth of the current, and in fast mode the
+macro wakes from power-down in 2 us.
 
 The circuit is hand-written SPICE in five blocks, made of the kit's sg13_hv MOS devices, rppd resistors
 and cap_cmim capacitors. A complementary input stage with constant-gm current switching drives a
@@ -93,8 +93,8 @@ settles to 0.1 % in about 100 ns and the cascode gates settle within 1 us of EN.
 IBIAS is disconnected and every bias node is clamped to the rail that turns its devices off (GP,
 VCP and the pMOS gates to VDD, GN, VCN, the tail node and the nMOS gates to VSS), and OUT is left
 to its load. When EN rises, VCN and VABN come up ahead of VABP, so the output stage wakes
-balanced, and the follower settles inside 2 us, also when EN returns a few nanoseconds after it
-fell.
+balanced, and in fast mode the follower settles inside 2 us, also when EN returns a few
+nanoseconds after it fell.
 
 ## Pins
 
