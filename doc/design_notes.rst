@@ -796,3 +796,13 @@ and 77.4 deg, and a 10 mV follower step there settles with no overshoot (scratch
 the follower is stable. Its cause was not traced in this change. The note on the open-loop
 gain's sign at ff_hot found the same symptom from the control nMOS's substrate current, which
 the narrow slow-mode device holds off at the four locked corners.
+
+Slow-mode wake-up and live MODE edges
+-------------------------------------
+The 2 us wake-up is the specification's fast-mode row, and the README and the datasheet say so.
+The wakeup bench with MODE held low instead takes 2.33, 2.48, 2.27 and 1.98 us from EN to within
+1 mV at tt, ss_cold, ss_hot and ff_hot (scratch copy of the bench on the extracted core with the
+gate-to-gate capacitor), so slow mode is not held to 2 us. The kick bench's 10 ns MODE edge
+while enabled moves OUT by 159 mV at tt. With a 1 us edge in a scratch copy of that bench, OUT
+moves by 1.64, 1.34 and 1.76 V going to slow mode at tt, ss_cold and ff_hot, most of the way to a
+rail from mid-supply, and comes back within 1.8 to 2.5 us. MODE changes only while EN is low.
