@@ -1055,7 +1055,8 @@ def draw_comp(layout):
     x1, y1, x2, y2 = plates["GN"]
     draw.box("TopMetal1", pad_x - tm_width / 2, gate_y - tm_width / 2, x1 + 0.5, gate_y + tm_width / 2)
     draw.via(pad_x, gate_y, "Metal3", "TopMetal1")
-    draw.vwire("Metal3", pad_x, gate_ends[1][3], gate_y, 0.3)
+    gn_pad_y = next(end_y for net, _, _, end_y in gate_ends if net == "GN")
+    draw.vwire("Metal3", pad_x, gn_pad_y, gate_y, 0.3)
     island_x = left_x + sizes["GN"][0] + enclosure / 2
     island_y = 50.0
     for y in (island_y - 0.6, island_y, island_y + 0.6):
