@@ -41,7 +41,9 @@ let off = vector(3)
 foreach place low mid high
   alterparam cm = $place
   reset
-  tran 10n 34u 0 20n
+  * With a 20 ns largest step the extracted core stopped on "timestep too small" as it woke at
+  * ss_cold with the input at VDD - 0.3 V, though its waveforms there are smooth.
+  tran 10n 34u 0 10n
   let supply = i(vidd) + i(vibias)
   meas tran supply_fast avg supply from=4u to=5u
   meas tran supply_slow avg supply from=17u to=19u
