@@ -375,3 +375,38 @@ def test_offset_rows_fail_on_a_garbled_figure(runs):
 def test_offset_rows_fail_without_the_run(runs):
     with pytest.raises(DatasheetError, match="is missing"):
         datasheet.offset_rows()
+
+
+# specification rows
+
+SPECS = [
+    {"name": "gain_fast", "min": 80, "unit": "dB", "about": "Open-loop DC gain, fast mode"},
+    {"name": "pga_gain", "max": 0.2, "unit": "%", "about": "DC gain error of every gain setting"},
+]
+
+
+def spec_values(*rows):
+    return [{"row": row, "where": where, "value": value, "unit": ""} for row, where, value in rows]
+
+
+def test_spec_row_missing_from_the_runs_is_pending_only_when_the_list_holds_it():
+    rows = spec_values(*(("gain_fast", corner, 100 - index) for index, corner in enumerate(datasheet.CORNERS)))
+    lines = datasheet.spec_lines(rows, SPECS, {"pga_gain"})
+    assert lines[0][-1] == "met" and lines[0][2:-1] == ["100", "99", "98", "97"]
+    assert lines[1] == ["DC gain error of every gain setting", "at most 0.2 %"] + ["not measured"] * 4 + ["pending"]
+    with pytest.raises(DatasheetError, match="pga_gain"):
+        datasheet.spec_lines(rows, SPECS, set())
+
+
+def test_pending_rows_of_this_configuration(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "meerkat:spec:pga_gain   not built yet: meerkat_pga\n"
+        "meerkat_core:spec:ugf_fast_extracted   another configuration\n\n"
+        "meerkat_ladder   not built yet: the gain ladder\n"
+    )
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    assert datasheet.pending_rows() == {"pga_gain"}
+    (tmp_path / "signoff" / "pending").unlink()
+    with pytest.raises(DatasheetError, match="pending"):
+        datasheet.pending_rows()

@@ -555,19 +555,41 @@ def limit_of(row, key):
     raise DatasheetError(f"signoff/meerkat.limits.toml gives row {row} no {key}")
 
 
-def spec_lines(rows):
-    """Specification rows at every corner, in the order of the limits file."""
+def bound_text(spec):
+    return " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
+
+
+def pending_rows():
+    """Names of the specification's rows that signoff/pending holds open."""
+    path = ROOT / "signoff" / "pending"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    prefix = SIGNOFF_RUN + ":spec:"
+    keys = (line.split(maxsplit=1)[0] for line in path.read_text().splitlines() if line.strip())
+    return {key[len(prefix):] for key in keys if key.startswith(prefix)}
+
+
+def spec_lines(rows, specs, pending):
+    """Specification rows at every corner, in the order of the limits file.
+
+    A row that the runs did not measure is printed as pending when signoff/pending holds it open,
+    and fails otherwise.
+    """
     by_row = {}
     for row in rows:
         by_row.setdefault(row["row"], []).append(row)
     lines = []
-    for spec in limits():
+    for spec in specs:
         name = spec["name"]
         found = by_row.get(name)
+        if not found and name in pending:
+            lines.append([spec.get("about", name), f"{bound_text(spec)} {spec.get('unit', '')}"]
+                         + ["not measured"] * len(CORNERS) + ["pending"])
+            continue
         if not found:
             raise DatasheetError(f"row {name} is not in the values of the last runs")
         values = {item["where"]: float(item["value"]) for item in found}
-        bound = " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
+        bound = bound_text(spec)
         cells = []
         for corner in CORNERS:
             # mismatch rows are judged on their statistic, named after the corner
@@ -594,7 +616,7 @@ def build():
     checkout = run_name()
     plt = plotting()
     record = json.loads((ROOT / "build" / "long_record" / "long_record.json").read_text())
-    spec_rows = spec_lines(rows_of(SIGNOFF_RUN) + rows_of("meerkat_core"))
+    spec_rows = spec_lines(rows_of(SIGNOFF_RUN) + rows_of("meerkat_core"), limits(), pending_rows())
 
     # figures that no row gates, per corner
     model = SIGNOFF_RUN
