@@ -786,7 +786,9 @@ margin can be read (fast devices at 3.6 V and -40 C). The step above overshoots 
 8.0 %. On the schematic at the four locked corners the change also cut the wake-up's peak supply
 current at ss_cold from 1.55 to 0.79 mA and the worst function error at ff_hot from 0.51 to
 0.35 mV, and moved slow-mode PSRR from VSS at 100 kHz at tt from 18.9 to 22.9 dB, with PSRR from
-VDD unchanged (scratch runs of benches wakeup, function and rejection).
+VDD unchanged (scratch runs of benches wakeup, function and rejection). In the CI run of commit
+10d476c the core settles its 10 mV step in 98 to 102 ns, against 84 to 114 ns before, and row
+model_settle reads 18.5 % at ss_cold and 3.2 to 5.7 % at the other corners, so it stays pending.
 
 One case stays open. With fast devices, wcs passives, 3.6 V and 105 C (crossed corner
 ff_hot_slowpass), in slow mode at 0.45 and 0.475 VDD, the open loop's DC gain is negative, 118 to

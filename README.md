@@ -110,10 +110,12 @@ nanoseconds after it fell.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a
-fresh clone of commit CICOMMIT with an empty HOME, which took CIWALL minutes of wall time and
-CICPU CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
-configurations. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml` ends
-SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
+fresh clone of commit 10d476c with an empty HOME, which took 29 minutes of wall time and
+169 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
+configurations. The loop bench takes about 57 of those CPU-minutes, in twelve runs of 38
+operating points each: the four corners of each configuration and four more under the
+cascode-capacitor fault. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml`
+ends SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
 after three recorded attempts, and the rest of the pending list is the gain stage, which is not
 built yet. All three planted faults are caught. The table gives the worst corner of each row. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the figures that no row gates
@@ -126,34 +128,35 @@ samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_u
 
 | Row | Limit | Worst figure | Margin | Status |
 |---|---|---|---|---|
-| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.024 mV | 1.98 mV | met |
-| Follower error at the sample instant (function) | at most 2 mV | 0.72 mV at ff_hot | 1.28 mV | met |
+| Follower error at the sample instant, tt (function_tt) | at most 2 mV | 0.012 mV | 1.99 mV | met |
+| Follower error at the sample instant (function) | at most 2 mV | 0.49 mV at ff_hot | 1.51 mV | met |
 | Open-loop DC gain, fast mode | at least 80 dB | 111.5 dB at ss_hot | 31.5 dB | met |
 | Open-loop DC gain, slow mode | at least 80 dB | 90.5 dB at ss_hot | 10.5 dB | met |
-| Unity-gain frequency, fast mode (ugf_fast, and ugf_fast_extracted of the core) | at least 5 MHz | 5.82 MHz at ss_hot | 0.82 MHz (16 %) | met |
-| Phase margin, fast mode | at least 55 deg | 70.0 deg at ss_cold | 15.0 deg | met |
-| Phase margin, slow mode | at least 55 deg | 69.5 deg at tt | 14.5 deg | met |
+| Unity-gain frequency, fast mode (ugf_fast, and ugf_fast_extracted of the core) | at least 5 MHz | 5.83 MHz at ss_hot | 0.83 MHz (16 %) | met |
+| Phase margin, fast mode | at least 55 deg | 68.6 deg at ff_hot | 13.6 deg | met |
+| Phase margin, slow mode | at least 55 deg | 67.7 deg at ff_hot | 12.7 deg | met |
 | Wake-up to within 1 mV, fast mode | at most 2 us | 0.95 us at ss_hot | 1.05 us | met |
 | Output high, fast mode | at most 150 mV | 3.6 mV at ss_hot | 146 mV | met |
 | Output low, fast mode | at most 150 mV | 4.3 mV at ss_hot | 146 mV | met |
 | Output high, slow mode | at most 150 mV | 11.8 mV at ss_hot | 138 mV | met |
 | Output low, slow mode | at most 150 mV | 13.5 mV at ss_hot | 137 mV | met |
-| Input offset, fast mode, 3 sigma | within 6 mV | 2.00 mV | 4.00 mV | met |
-| Input offset, slow mode, 3 sigma | within 6 mV | 2.57 mV | 3.43 mV | met |
+| Input offset, fast mode, 3 sigma | within 6 mV | 2.01 mV | 3.99 mV | met |
+| Input offset, slow mode, 3 sigma | within 6 mV | 2.46 mV | 3.54 mV | met |
 | Quiescent current, fast mode, tt | at most 700 uA | 491 uA | 209 uA | met |
 | Quiescent current, slow mode, tt | at most 60 uA | 42.6 uA | 17.4 uA | met |
-| Model against the extracted core, 0.1 % settling of a 10 mV step, fast mode | at most 15 % | 21.4 % at ss_cold | -6.4 % | unmet, pending |
+| Model against the extracted core, 0.1 % settling of a 10 mV step, fast mode | at most 15 % | 18.5 % at ss_cold | -3.5 % | unmet, pending |
 | Power-down current, ff_hot (stretch) | at most 50 nA | 20.1 nA | 29.9 nA | met |
 | Input gm deviation, fast mode (stretch) | at most 10 % | 8.7 % at ff_hot | 1.3 % | met |
-| Input gm deviation, slow mode (stretch) | at most 10 % | 9.4 % at ff_hot | 0.6 % | met |
+| Input gm deviation, slow mode (stretch) | at most 10 % | 9.3 % at ff_hot | 0.7 % | met |
 
-Gain is taken at mid-supply. Crossing and margins are the worst over the follower at 0.3 V, VDD/2 and
-VDD - 0.3 V, and the phase margin is the worst over every 0 dB crossing. The same run's loop bench
-prints gain margins of 10.9 to 12.0 dB in fast mode and 17.1 to 20.4 dB in slow mode over the
-corners. Its wakeup bench prints an output excursion after EN of 164 to 219 mV, a peak supply
-current of 0.87 to 1.43 mA, and a largest move of the class-AB and cascode bias nodes after 1.5 us of
+Gain is taken at mid-supply. Crossing and margins are the worst over nineteen common modes of the
+follower: 0.3 V, VDD - 0.3 V, VDD/2 and every 0.025 VDD from 0.45 to 0.85 VDD, through the tail's
+hand-over. The phase margin is the worst over every 0 dB crossing. The same run's loop bench
+prints gain margins of 12.4 to 13.9 dB in fast mode and 16.0 to 16.6 dB in slow mode over the
+corners. Its wakeup bench prints an output excursion after EN of 147 to 190 mV, a peak supply
+current of 0.48 to 0.77 mA, and a largest move of the class-AB and cascode bias nodes after 1.5 us of
 0.19 mV. The model row compares the Verilog-A model, with the parameters that its bench takes from
-the extracted core at the corner, against that core. The core now settles in 84 to 114 ns, where a
+the extracted core at the corner, against that core. The core settles in 98 to 102 ns, where a
 tail of a few microvolts decides the 0.1 % time, and the model misses it at ss_cold; the design
 notes give the cause and the three attempts. The faults caught in that run are the VCP clamp on the
 wrong enable polarity (fails wake_fast), the cascode compensation capacitors drawn at half their
@@ -167,12 +170,12 @@ settling, which is the model bench's.
 |---|---|---|---|
 | Input noise at 1 kHz, fast mode, tt | at most 60 nV/rtHz | 54.9 nV/rtHz | met |
 | Input noise at 1 kHz, slow mode, tt | at most 120 nV/rtHz | 75.8 nV/rtHz | met |
-| 0.1 % settling of a 10 mV step, tt | at most 130 ns | 84 ns | met |
-| 0.1 % settling of a 10 mV step, every corner | at most 180 ns | 114 ns at ss_cold | met |
-| PSRR from VDD at 100 kHz, fast mode | at least 60 dB | 46.6 dB (42.8 dB from VSS) | not met |
-| PSRR from VDD at 100 kHz, slow mode | at least 40 dB | 25.2 dB (18.6 dB from VSS) | not met |
+| 0.1 % settling of a 10 mV step, tt | at most 130 ns | 98 ns | met |
+| 0.1 % settling of a 10 mV step, every corner | at most 180 ns | 102 ns at ss_hot | met |
+| PSRR from VDD at 100 kHz, fast mode | at least 60 dB | 46.5 dB (42.8 dB from VSS) | not met |
+| PSRR from VDD at 100 kHz, slow mode | at least 40 dB | 25.2 dB (22.6 dB from VSS) | not met |
 | Class-AB and cascode bias nodes after 1.5 us from EN | within 5 mV | 0.19 mV at ss_hot | met |
-| Fast-mode gain margin, every corner and common mode | at least 10 dB | 10.9 dB at ss_cold | met |
+| Fast-mode gain margin, every corner and common mode | at least 10 dB | 12.4 dB at ss_cold | met |
 
 The PSRR targets are not met after three recorded attempts, because moving more of the
 compensation towards VSS takes the fast-mode gain margin under 10 dB; the design notes give the
