@@ -5,20 +5,23 @@
 meerkat-drive is a rail-to-rail class-AB operational amplifier hard macro on IHP SG13G2. It buffers
 an ADC input and serves as a general-purpose op-amp in fast mode (5 MHz into 20 pF and 10 kOhm),
 and draws tens of microamps in slow mode. It is powered only while EN is high and wakes in under
-2 us. Every figure below names its source: extracted (the drawn core, capacitance extracted),
-model (the Verilog-A model), or long record (the model alone over loads).
+2 us in fast mode.
 
 ## Runs
 
-| Source | Run |
-|---|---|
-| extracted | `make signoff` (signoff run signoff/meerkat.toml and signoff/meerkat_core.toml), extracted core |
-| datasheet | `make datasheet` (signoff sim signoff/extra/datasheet.toml and the supply bench), extracted core |
-| model | the Verilog-A model, with the parameters that the model bench of `make signoff` took at the corner |
-| long record | `make long-record`, the Verilog-A model alone (doc/long_record.rst) |
+Every figure below gives its source and the run that printed it. The source is extracted (the
+drawn core as Magic extracts it, with its wiring capacitance) or model (the Verilog-A model, with
+the parameters that the model bench of the sign-off took from the extracted core at the corner).
+A run is named with the bench that printed the figure, as in "datasheet, pulses".
 
-Every source file that the last sign-off read is the same as in commit 0d39ced. That sign-off
-of signoff/meerkat.toml ended `SIGNOFF PASS`, and that of signoff/meerkat_core.toml ended
+| Run | Command | Results |
+|---|---|---|
+| sign-off | `make signoff`: signoff run of signoff/meerkat.toml and signoff/meerkat_core.toml | `build/signoff/meerkat/spec/BENCH/CORNER` |
+| datasheet | `make datasheet`: signoff sim of signoff/extra/datasheet.toml, one bench at a time | `build/signoff/datasheet.sim.BENCH/spec/BENCH/CORNER` |
+| long record | `make long-record`: the Verilog-A model alone | `build/long_record/long_record.json` |
+
+Every source file that the last sign-off read is the same as in commit a50fe1f. That sign-off
+of signoff/meerkat.toml ended `SIGNOFF OPEN`, and that of signoff/meerkat_core.toml ended
 `SIGNOFF PASS`.
 
 ## Pins
@@ -43,85 +46,191 @@ of signoff/meerkat.toml ended `SIGNOFF PASS`, and that of signoff/meerkat_core.t
 
 ## Specification (extracted)
 
-Each row holds at every corner listed, on the extracted core, with 20 pF and 10 kOhm to VDD/2.
-The offset rows give the mean plus three sigma of 100 mismatch samples at tt.
+Each row holds at every corner listed, on the extracted core, with 20 pF and 10 kOhm to VDD/2, in
+the sign-off run. The offset rows give the mean plus three sigma of 100 mismatch samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Follower error at each conversion's sample instant, both modes, at typical | at most 2 mV | 0.0218 |  |  |  | met |
-| Follower error at each conversion's sample instant, both modes | at most 2 mV | 0.0218 | 0.0176 | 0.0806 | 0.344 | met |
-| Open-loop DC gain, fast mode | at least 80 dB | 109 | 114 | 108 | 111 | met |
-| Open-loop DC gain, slow mode | at least 80 dB | 91 | 96.2 | 88.5 | 102 | met |
-| Unity-gain frequency, fast mode | at least 5 MHz | 8.37 | 8.77 | 6.02 | 7.84 | met |
-| Phase margin as a follower, fast mode | at least 55 deg | 72 | 72.9 | 75.5 | 70.7 | met |
-| Phase margin as a follower, slow mode | at least 55 deg | 78.2 | 74.2 | 79.2 | 78.6 | met |
-| Wake-up from EN to within 1 mV of final, fast mode, follower at mid-supply | at most 2 us | 1.07 | 1.08 | 1.12 | 0.927 | met |
-| Output high, below VDD, fast mode | at most 150 mV | 2.62 | 2.97 | 3.58 | 2.54 | met |
+| Follower error at each conversion's sample instant, both modes, at typical | at most 2 mV | 0.0124 |  |  |  | met |
+| Follower error at each conversion's sample instant, both modes | at most 2 mV | 0.0124 | 0.00593 | 0.101 | 0.489 | met |
+| Open-loop DC gain, fast mode | at least 80 dB | 114 | 118 | 111 | 113 | met |
+| Open-loop DC gain, slow mode | at least 80 dB | 96.4 | 101 | 90.5 | 106 | met |
+| Unity-gain frequency, fast mode | at least 5 MHz | 8.07 | 8.06 | 5.83 | 7.56 | met |
+| Phase margin as a follower, fast mode | at least 55 deg | 68.7 | 70.1 | 72.6 | 68.6 | met |
+| Phase margin as a follower, slow mode | at least 55 deg | 69.5 | 74.1 | 73.6 | 67.7 | met |
+| Wake-up from EN to within 1 mV of final, fast mode, follower at mid-supply | at most 2 us | 0.805 | 0.806 | 0.953 | 0.777 | met |
+| Output high, below VDD, fast mode | at most 150 mV | 2.64 | 2.98 | 3.61 | 2.55 | met |
 | Output low, above VSS, fast mode | at most 150 mV | 2.87 | 2.52 | 4.33 | 3.52 | met |
-| Output high, below VDD, slow mode | at most 150 mV | 8.47 | 8.4 | 11.5 | 8.73 | met |
-| Output low, above VSS, slow mode | at most 150 mV | 9.89 | 7.36 | 13.5 | 12.6 | met |
-| Input offset, fast mode, mean and 3 sigma | at least -6 and at most 6 mV | 3.67 (3sigma of 100 samples) |  |  |  | met |
-| Input offset, slow mode, mean and 3 sigma | at least -6 and at most 6 mV | 4.97 (3sigma of 100 samples) |  |  |  | met |
-| Quiescent current from VDD and IBIAS, fast mode | at most 700 uA | 461 |  |  |  | met |
-| Quiescent current from VDD and IBIAS, slow mode | at most 60 uA | 42.7 |  |  |  | met |
-| Power-down current from VDD and IBIAS | at most 50 nA |  |  |  | 20.2 | met |
-| Input gm deviation across 0 to VDD common mode, (max - min) / (max + min), fast mode | at most 10 % | 11.5 | 10.1 | 12.2 | 14.7 | missed (stretch) |
-| Input gm deviation across 0 to VDD common mode, (max - min) / (max + min), slow mode | at most 10 % | 16.7 | 14 | 15.9 | 19.6 | missed (stretch) |
-| Model against transistors: fast-mode 0.1% small-signal settling time, absolute error | at most 15 % | 3.55 | 2.21 | 10.5 | 4.08 | met |
+| Output high, below VDD, slow mode | at most 150 mV | 8.6 | 8.47 | 11.8 | 8.89 | met |
+| Output low, above VSS, slow mode | at most 150 mV | 9.89 | 7.37 | 13.5 | 12.6 | met |
+| Input offset, fast mode, mean and 3 sigma | at least -6 and at most 6 mV | 2.01 (3sigma of 100 samples) |  |  |  | met |
+| Input offset, slow mode, mean and 3 sigma | at least -6 and at most 6 mV | 2.46 (3sigma of 100 samples) |  |  |  | met |
+| Quiescent current from VDD and IBIAS, fast mode | at most 700 uA | 491 |  |  |  | met |
+| Quiescent current from VDD and IBIAS, slow mode | at most 60 uA | 42.6 |  |  |  | met |
+| Power-down current from VDD and IBIAS | at most 50 nA |  |  |  | 20.1 | met |
+| Input gm deviation across 0 to VDD common mode, (max - min) / (max + min), fast mode | at most 10 % | 7.43 | 7.41 | 6.17 | 8.68 | met |
+| Input gm deviation across 0 to VDD common mode, (max - min) / (max + min), slow mode | at most 10 % | 6.44 | 6.46 | 5.46 | 9.28 | met |
+| Model against transistors: fast-mode 0.1% small-signal settling time, absolute error | at most 15 % | 3.16 | 18.5 | 4.13 | 5.72 | missed |
+| Gain stage through its controller and level shifters: largest error of OUT over the last 200 ns before each READY, in % of the ideal output's distance from REF, at typical | at most 0.25 % | not measured | not measured | not measured | not measured | pending |
+| Gain stage through its controller and level shifters: largest error of OUT over the last 200 ns before each READY, in % of the ideal output's distance from REF | at most 0.25 % | not measured | not measured | not measured | not measured | pending |
+| DC gain error of every gain setting, both modes, from two points with OUT near 0.5 V and vdd - 0.5 V | at most 0.2 % | not measured | not measured | not measured | not measured | pending |
+| Ratio error of the gain-16 tap of the ladder alone, mean and 3 sigma | at least -0.5 and at most 0.5 % | not measured | not measured | not measured | not measured | pending |
+| Phase margin of the gain stage at every gain setting and every 0 dB crossing, fast mode | at least 55 deg | not measured | not measured | not measured | not measured | pending |
+| Phase margin of the gain stage at every gain setting and every 0 dB crossing, slow mode | at least 55 deg | not measured | not measured | not measured | not measured | pending |
+| The gain stage's behavioural model against the transistors: 0.1% settling after a gain step from 1 to 16, fast mode, absolute error | at most 15 % | not measured | not measured | not measured | not measured | pending |
+| Self-checking testbench of the controller around the gain stage's model | at most 0 failures | not measured | not measured | not measured | not measured | pending |
+| Outputs of the controller left unknown after reset from every register unknown | at most 0 outputs | not measured | not measured | not measured | not measured | pending |
+| Worst setup slack of the routed controller with a 20 ns clock at the slow Liberty corner, 5% derate | at least 0 ns | not measured | not measured | not measured | not measured | pending |
+| Worst hold slack of the routed controller at the fast Liberty corner, 5% derate | at least 0 ns | not measured | not measured | not measured | not measured | pending |
+| Routing and DRC violations of the routed controller | at most 0 violations | not measured | not measured | not measured | not measured | pending |
 
 ## Further figures
 
-No row gates these. Input noise is an estimate from the small-signal .noise analysis with the
-kit's noise models, the rppd resistors included, referred to the input of the follower. It holds
-the two 1 kOhm resistors of the testbench's inputs, about 5.8 nV/rtHz together. CMRR and PSRR are
-read on the follower at VDD/2. The CMRR is that of the matched core: mismatch sets the real figure,
-and these runs draw no mismatch sample.
+No row gates these. A full-range step takes the follower from 0.3 V to VDD - 0.3 V or back, and
+its rows give the largest move of OUT against the step's direction after the edge, read from
+records with steps of 1 ns or less. Input noise is an estimate from the small-signal .noise
+analysis with the kit's noise models, the rppd resistors included, referred to the input of the
+follower. It holds the two 1 kOhm resistors of the testbench's inputs, about 5.8 nV/rtHz together.
+Each noise density is followed by the three schematic devices with the largest shares of the
+noise power at that frequency, the fingers of each device summed. CMRR and PSRR are read on the
+follower at VDD/2. The CMRR is that of the matched core, because these runs draw no mismatch
+sample and mismatch sets the real figure.
 
-| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| Unity-gain frequency, slow mode | MHz | 0.521 | 0.688 | 0.355 | 0.458 | extracted |
-| Gain margin, fast mode, worst of three common modes | dB | 11.7 | 11.6 | 12.5 | 11.7 | extracted |
-| Gain margin, slow mode, worst of three common modes | dB | 16.9 | 14.5 | 17.7 | 17.4 | extracted |
-| Slew rate rising, fast mode | V/us | 5.14 | 5 | 4.52 | 5.74 | extracted |
-| Slew rate falling, fast mode | V/us | 5.66 | 5.01 | 5.13 | 6.38 | extracted |
-| Slew rate rising, slow mode | V/us | 0.237 | 0.239 | 0.22 | 0.247 | extracted |
-| Slew rate falling, slow mode | V/us | 0.282 | 0.242 | 0.234 | 0.323 | extracted |
-| 0.1 % settling, 10 mV step, fast mode, 20 pF | ns | 172 | 80.4 | 243 | 176 | extracted |
-| 0.1 % settling, 10 mV step, fast mode, 100 pF | ns | 183 | 186 | 250 | 200 | extracted |
-| 0.1 % settling, 1.5 V step, fast mode, 20 pF | us | 0.324 | 0.344 | 0.387 | 0.309 | extracted |
-| 0.1 % settling, 1.5 V step, slow mode, 20 pF | us | 6.36 | 7.12 | 7.12 | 7.2 | extracted |
-| Quiescent current, fast mode | uA | 461 | 434 | 435 | 488 | datasheet |
-| Quiescent current, slow mode | uA | 42.7 | 39.9 | 40.7 | 44 | datasheet |
-| Power-down current | nA | 4.28 | 3.71 | 6.99 | 20.2 | datasheet |
-| Largest load for 45 deg phase margin, fast mode | pF | 135 | 148 | 192 | 117 | datasheet |
-| Largest load for 45 deg phase margin, slow mode | pF | 270 | 175 | 327 | 278 | datasheet |
-| Input noise at 1kHz, fast mode (.noise estimate) | nV/rtHz | 119 | 107 | 134 | 136 | datasheet |
-| Input noise at 100kHz, fast mode (.noise estimate) | nV/rtHz | 22.2 | 17.7 | 26.7 | 26.9 | datasheet |
-| Input noise at 1kHz, slow mode (.noise estimate) | nV/rtHz | 161 | 121 | 185 | 185 | datasheet |
-| Input noise at 100kHz, slow mode (.noise estimate) | nV/rtHz | 57 | 38.9 | 73.3 | 71.9 | datasheet |
-| CMRR at 1kHz, fast mode | dB | 134 | 122 | 99.5 | 152 | datasheet |
-| CMRR at 100kHz, fast mode | dB | 104 | 90.1 | 77.1 | 113 | datasheet |
-| CMRR at 1kHz, slow mode | dB | 130 | 127 | 102 | 142 | datasheet |
-| CMRR at 100kHz, slow mode | dB | 93.8 | 83.2 | 63.4 | 93 | datasheet |
-| PSRR from VDD at 1kHz, fast mode | dB | 84.3 | 85.8 | 82 | 82.1 | datasheet |
-| PSRR from VDD at 100kHz, fast mode | dB | 44.3 | 45.8 | 42.1 | 43.7 | datasheet |
-| PSRR from VDD at 1kHz, slow mode | dB | 61.3 | 63.7 | 58.2 | 60.3 | datasheet |
-| PSRR from VDD at 100kHz, slow mode | dB | 21.3 | 23.7 | 18.3 | 20.3 | datasheet |
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Unity-gain frequency, slow mode | MHz | 0.711 | 0.76 | 0.48 | 0.627 | extracted | sign-off, model |
+| Gain margin, fast mode, worst over the loop bench's common modes | dB | 13.2 | 12.4 | 13.5 | 13.9 | extracted | sign-off, loop |
+| Gain margin, slow mode, worst over the loop bench's common modes | dB | 16 | 16.6 | 16.6 | 16.3 | extracted | sign-off, loop |
+| Slew rate rising, fast mode | V/us | 5.18 | 4.39 | 4.53 | 5.75 | extracted | sign-off, model |
+| Slew rate falling, fast mode | V/us | 5.65 | 4.95 | 4.96 | 6.32 | extracted | sign-off, model |
+| Slew rate rising, slow mode | V/us | 0.323 | 0.276 | 0.283 | 0.341 | extracted | sign-off, model |
+| Slew rate falling, slow mode | V/us | 0.372 | 0.327 | 0.329 | 0.416 | extracted | sign-off, model |
+| Largest move against the step's direction, full-range step rising, fast mode | mV | 0.326 | 0.278 | 0.115 | 0.358 | extracted | datasheet, steps |
+| Largest move against the step's direction, full-range step falling, fast mode | mV | 74.5 | 21.7 | 47.6 | 59.6 | extracted | datasheet, steps |
+| Largest move against the step's direction, full-range step rising, slow mode | mV | 11.8 | 3.76 | 10.9 | 20.4 | extracted | datasheet, steps |
+| Largest move against the step's direction, full-range step falling, slow mode | mV | 23.1 | 23.2 | 16.7 | 10.6 | extracted | datasheet, steps |
+| 0.1 % settling, 10 mV step, fast mode, 20 pF | ns | 97.5 | 98.8 | 102 | 100 | extracted | sign-off, model |
+| 0.1 % settling, 10 mV step, fast mode, 100 pF | ns | 160 | 150 | 157 | 184 | extracted | sign-off, model |
+| 0.1 % settling, 1.5 V step, fast mode, 20 pF | us | 0.312 | 0.354 | 0.374 | 0.356 | extracted | sign-off, model |
+| 0.1 % settling, 1.5 V step, slow mode, 20 pF | us | 4.68 | 5.41 | 5.79 | 5.42 | extracted | sign-off, model |
+| Quiescent current, fast mode | uA | 491 | 437 | 464 | 520 | extracted | datasheet, supply |
+| Quiescent current, slow mode | uA | 42.6 | 39.9 | 40.6 | 43.9 | extracted | datasheet, supply |
+| Power-down current | nA | 3.38 | 2.75 | 4.97 | 20.1 | extracted | datasheet, supply |
+| Largest load for 45 deg phase margin, fast mode | pF | 175 | 171 | 244 | 161 | extracted | datasheet, cload |
+| Largest load for 45 deg phase margin, slow mode | pF | 195 | 191 | 246 | 200 | extracted | datasheet, cload |
+| Input noise at 1kHz, fast mode (.noise estimate) | nV/rtHz | 54.9 | 101 | 63.9 | 65.4 | extracted | datasheet, noise |
+| Largest contributor at 1kHz, fast mode, share of the noise power | % | 28.4 (meerkat_input XM2) | 32.3 (meerkat_input XM7) | 24 (meerkat_input XM1) | 24.3 (meerkat_input XM1) | extracted | datasheet, noise |
+| Second largest contributor at 1kHz, fast mode, share of the noise power | % | 28.4 (meerkat_input XM1) | 32.3 (meerkat_input XM8) | 24 (meerkat_input XM2) | 24.3 (meerkat_input XM2) | extracted | datasheet, noise |
+| Third largest contributor at 1kHz, fast mode, share of the noise power | % | 13.9 (meerkat_summing XM9) | 14.1 (meerkat_input XM10) | 15.5 (meerkat_summing XM9) | 17.1 (meerkat_summing XM9) | extracted | datasheet, noise |
+| Input noise at 100kHz, fast mode (.noise estimate) | nV/rtHz | 16.4 | 16.7 | 20.6 | 20.6 | extracted | datasheet, noise |
+| Largest contributor at 100kHz, fast mode, share of the noise power | % | 19 (meerkat_input XM1) | 21.3 (meerkat_input XM8) | 16.9 (meerkat_input XM1) | 17.8 (meerkat_input XM2) | extracted | datasheet, noise |
+| Second largest contributor at 100kHz, fast mode, share of the noise power | % | 19 (meerkat_input XM2) | 21.3 (meerkat_input XM7) | 16.9 (meerkat_input XM2) | 17.8 (meerkat_input XM1) | extracted | datasheet, noise |
+| Third largest contributor at 100kHz, fast mode, share of the noise power | % | 10.5 (meerkat_summing XRM9) | 9.11 (meerkat_input XM10) | 10.6 (meerkat_summing XRM9) | 11.6 (meerkat_summing XRM9) | extracted | datasheet, noise |
+| Input noise at 1kHz, slow mode (.noise estimate) | nV/rtHz | 75.8 | 117 | 94.1 | 94.4 | extracted | datasheet, noise |
+| Largest contributor at 1kHz, slow mode, share of the noise power | % | 17.4 (meerkat_input XM1) | 26.7 (meerkat_input XM8) | 14.9 (meerkat_input XM1) | 14.7 (meerkat_input XM2) | extracted | datasheet, noise |
+| Second largest contributor at 1kHz, slow mode, share of the noise power | % | 17.4 (meerkat_input XM2) | 26.7 (meerkat_input XM7) | 14.9 (meerkat_input XM2) | 14.7 (meerkat_input XM1) | extracted | datasheet, noise |
+| Third largest contributor at 1kHz, slow mode, share of the noise power | % | 14.2 (meerkat_summing XM1) | 15.5 (meerkat_input XM10) | 13.6 (meerkat_summing XM1) | 13.9 (meerkat_summing XM1) | extracted | datasheet, noise |
+| Input noise at 100kHz, slow mode (.noise estimate) | nV/rtHz | 47.3 | 41.4 | 63.9 | 61.1 | extracted | datasheet, noise |
+| Largest contributor at 100kHz, slow mode, share of the noise power | % | 14.4 (meerkat_input XM2) | 11.8 (meerkat_input XM8) | 12.6 (meerkat_input XM2) | 13.7 (meerkat_input XM2) | extracted | datasheet, noise |
+| Second largest contributor at 100kHz, slow mode, share of the noise power | % | 14.4 (meerkat_input XM1) | 11.8 (meerkat_input XM7) | 12.6 (meerkat_input XM1) | 13.7 (meerkat_input XM1) | extracted | datasheet, noise |
+| Third largest contributor at 100kHz, slow mode, share of the noise power | % | 12.5 (meerkat_summing XM1) | 9.88 (meerkat_input XM10) | 11.9 (meerkat_summing XM1) | 13.4 (meerkat_summing XM1) | extracted | datasheet, noise |
+| CMRR at 1kHz, fast mode | dB | 128 | 115 | 94.2 | 135 | extracted | datasheet, rejection |
+| CMRR at 100kHz, fast mode | dB | 102 | 84.2 | 71.4 | 109 | extracted | datasheet, rejection |
+| CMRR at 1kHz, slow mode | dB | 129 | 120 | 96.4 | 138 | extracted | datasheet, rejection |
+| CMRR at 100kHz, slow mode | dB | 92.3 | 79.2 | 57 | 94.5 | extracted | datasheet, rejection |
+| PSRR from VDD at 1kHz, fast mode | dB | 86.5 | 86.6 | 83.9 | 83.7 | extracted | datasheet, rejection |
+| PSRR from VSS at 1kHz, fast mode | dB | 82.8 | 82.8 | 80.2 | 80.5 | extracted | datasheet, rejection |
+| PSRR from VDD at 100kHz, fast mode | dB | 46.5 | 46.6 | 44.3 | 45.9 | extracted | datasheet, rejection |
+| PSRR from VSS at 100kHz, fast mode | dB | 42.8 | 42.8 | 40.2 | 42.3 | extracted | datasheet, rejection |
+| PSRR from VDD at 1kHz, slow mode | dB | 65.2 | 65.9 | 62.1 | 64.2 | extracted | datasheet, rejection |
+| PSRR from VSS at 1kHz, slow mode | dB | 62.6 | 63.2 | 59.4 | 61.6 | extracted | datasheet, rejection |
+| PSRR from VDD at 100kHz, slow mode | dB | 25.2 | 25.9 | 22.1 | 24.2 | extracted | datasheet, rejection |
+| PSRR from VSS at 100kHz, slow mode | dB | 22.6 | 23.2 | 19.4 | 21.6 | extracted | datasheet, rejection |
 
-Input offset of the 100 samples at tt: fast mode +0.24 mV mean, 1.14 mV sigma; slow mode +0.31 mV mean, 1.55 mV sigma (extracted).
+## Offset
+
+The offset bench of the sign-off gives the input offset of 100 mismatch samples at tt: fast mode
++0.12 mV mean and 0.63 mV sigma, slow mode +0.12 mV mean and 0.78 mV sigma (extracted).
+The offsetcm bench of the datasheet runs measures the follower's offset on 50 mismatch
+samples at tt with the input at 0.3 V, VDD/2 and VDD - 0.3 V, each sample in both modes.
+
+| Figure | Unit | Mean | 3 sigma | Source | Run |
+|---|---|---|---|---|---|
+| Input offset with the input at 0.3 V, fast mode | mV | +0.14 | 1.76 | extracted | datasheet, offsetcm |
+| Input offset with the input at VDD/2, fast mode | mV | +0.14 | 1.76 | extracted | datasheet, offsetcm |
+| Input offset with the input at VDD - 0.3 V, fast mode | mV | -0.05 | 3.63 | extracted | datasheet, offsetcm |
+| Input offset with the input at 0.3 V, slow mode | mV | +0.10 | 2.35 | extracted | datasheet, offsetcm |
+| Input offset with the input at VDD/2, slow mode | mV | +0.09 | 2.35 | extracted | datasheet, offsetcm |
+| Input offset with the input at VDD - 0.3 V, slow mode | mV | -0.08 | 3.93 | extracted | datasheet, offsetcm |
+
+## Wake-up
+
+The wakeup bench of the sign-off wakes the follower in fast mode with 20 pF and 10 kOhm to VDD/2 and
+its input 10 mV above the level that the load holds in power-down, and records 40 us from EN. A
+bias node has settled once it stays within 5 mV of its value at the end of the record. The spread
+over the last 10 us shows whether the record outlasts the slowest drift, and the moves after
+1.5 us are those of the class-AB and cascode gates against their final values.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Time until VBPT stays within 5 mV of its final value | ns | 867 | 842 | 968 | 892 | extracted | sign-off, wakeup |
+| Time until VSW stays within 5 mV of its final value | ns | 841 | 746 | 806 | 879 | extracted | sign-off, wakeup |
+| Time until VBPS stays within 5 mV of its final value | ns | 918 | 898 | 1024 | 936 | extracted | sign-off, wakeup |
+| Time until VBNS stays within 5 mV of its final value | ns | 828 | 812 | 920 | 845 | extracted | sign-off, wakeup |
+| Time until VBPA stays within 5 mV of its final value | ns | 15134 | 795 | 950 | 2033 | extracted | sign-off, wakeup |
+| Time until VCP stays within 5 mV of its final value | ns | 740 | 807 | 615 | 505 | extracted | sign-off, wakeup |
+| Time until VCN stays within 5 mV of its final value | ns | 649 | 752 | 615 | 554 | extracted | sign-off, wakeup |
+| Time until VABP stays within 5 mV of its final value | ns | 932 | 901 | 1043 | 966 | extracted | sign-off, wakeup |
+| Time until VABN stays within 5 mV of its final value | ns | 912 | 883 | 1024 | 946 | extracted | sign-off, wakeup |
+| Largest spread of a bias node over the last 10 us | mV | 3.29e-07 (VBPA) | 6.93e-08 (VCN) | 8.44e-08 (VBPA) | 0.194 (VBPA) | extracted | sign-off, wakeup |
+| Largest move of VABP from 1.5 us after EN | mV | 0.0393 | 0.0152 | 0.187 | 0.0996 | extracted | sign-off, wakeup |
+| Largest move of VABN from 1.5 us after EN | mV | 0.0333 | 0.0128 | 0.163 | 0.0862 | extracted | sign-off, wakeup |
+| Largest move of VCP from 1.5 us after EN | mV | 0.00231 | 0.0014 | 0.00918 | 0.0039 | extracted | sign-off, wakeup |
+| Largest move of VCN from 1.5 us after EN | mV | 0.000287 | 5.8e-05 | 0.000443 | 0.000106 | extracted | sign-off, wakeup |
+| Largest move of VABP, VABN, VCP and VCN from 1.5 us after EN | mV | 0.0393 (VABP) | 0.0152 (VABP) | 0.187 (VABP) | 0.0996 (VABP) | extracted | sign-off, wakeup |
+
+The pulses bench of the datasheet runs wakes the same follower after a short power-down. EN is
+high for 300 ns, or for 4 us so that the macro settles first, then low for 50 ns and high again.
+The clean wake-up starts from a settled power-down. Each figure is taken after the last rise of
+EN: the largest difference between OUT and its input, the peak supply current (VDD and IBIAS),
+and the time after which OUT stays within 1 mV of its input. An output that never comes within
+1 mV would show the length of its record, 6 us in fast mode and 10 us in slow mode.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Largest OUT error, clean wake-up, fast mode | mV | 174 | 191 | 158 | 148 | extracted | datasheet, pulses |
+| Peak supply current, clean wake-up, fast mode | uA | 594 | 763 | 503 | 478 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, clean wake-up, fast mode | us | 0.802 | 0.808 | 0.955 | 0.774 | extracted | datasheet, pulses |
+| Largest OUT error, wake-up after a 300 ns pulse and 50 ns off, fast mode | mV | 177 | 194 | 160 | 149 | extracted | datasheet, pulses |
+| Peak supply current, wake-up after a 300 ns pulse and 50 ns off, fast mode | uA | 600 | 770 | 507 | 478 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, wake-up after a 300 ns pulse and 50 ns off, fast mode | us | 0.801 | 0.802 | 0.951 | 0.773 | extracted | datasheet, pulses |
+| Largest OUT error, re-wake after 4 us on and 50 ns off, fast mode | mV | 100 | 198 | 150 | 114 | extracted | datasheet, pulses |
+| Peak supply current, re-wake after 4 us on and 50 ns off, fast mode | uA | 602 | 836 | 500 | 478 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, re-wake after 4 us on and 50 ns off, fast mode | us | 0.774 | 0.769 | 0.948 | 0.776 | extracted | datasheet, pulses |
+| Largest OUT error, clean wake-up, slow mode | mV | 83.5 | 77.5 | 58.9 | 60.6 | extracted | datasheet, pulses |
+| Peak supply current, clean wake-up, slow mode | uA | 78.2 | 55.6 | 42.6 | 104 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, clean wake-up, slow mode | us | 2.33 | 2.48 | 2.27 | 1.98 | extracted | datasheet, pulses |
+| Largest OUT error, wake-up after a 300 ns pulse and 50 ns off, slow mode | mV | 84.2 | 78 | 59.4 | 60.9 | extracted | datasheet, pulses |
+| Peak supply current, wake-up after a 300 ns pulse and 50 ns off, slow mode | uA | 77.1 | 55.6 | 42.6 | 105 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, wake-up after a 300 ns pulse and 50 ns off, slow mode | us | 2.33 | 2.49 | 2.28 | 1.99 | extracted | datasheet, pulses |
+| Largest OUT error, re-wake after 4 us on and 50 ns off, slow mode | mV | 55.3 | 66.3 | 51 | 58.9 | extracted | datasheet, pulses |
+| Peak supply current, re-wake after 4 us on and 50 ns off, slow mode | uA | 83.2 | 57.7 | 44.4 | 107 | extracted | datasheet, pulses |
+| Wake time to within 1 mV, re-wake after 4 us on and 50 ns off, slow mode | us | 2.16 | 2.18 | 2.44 | 2.19 | extracted | datasheet, pulses |
 
 ## Mode changes
 
-MODE is meant to change while EN is low; the macro then wakes in the new mode. A change while
-the macro is enabled works but kicks OUT, because the parked slow-mode capacitors share their
-charge with the cascode sources. As a follower at VDD/2 with 20 pF and 10 kOhm (datasheet runs):
+MODE must change only while EN is low, and the macro then wakes in the new mode. A change while
+the macro is enabled kicks OUT, because the slow-mode Miller capacitors are switched onto or off
+the output gates (GP and GN) while the bias currents step by a factor of ten. The table is for a
+10 ns MODE edge through 1 kOhm, as a follower at VDD/2 with 20 pF and 10 kOhm. A slower edge kicks
+OUT further, up to most of the way to a rail.
 
-| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Largest OUT error after MODE falls (to slow) | mV | 69.4 | 57.1 | 23.1 | 52.1 |
-| Time until OUT stays within 1 mV, to slow | us | 1.1 | 0.871 | 1.42 | 1.35 |
-| Largest OUT error after MODE rises (to fast) | mV | 21.5 | 18 | 22.4 | 22.6 |
-| Time until OUT stays within 1 mV, to fast | us | 0.452 | 0.349 | 0.589 | 0.519 |
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Largest OUT error after MODE falls (to slow) | mV | 159 | 103 | 140 | 185 | extracted | datasheet, kick |
+| Time until OUT stays within 1 mV, to slow | us | 1.21 | 1.07 | 1.73 | 1.39 | extracted | datasheet, kick |
+| Largest OUT error after MODE rises (to fast) | mV | 97.1 | 88.9 | 89.6 | 102 | extracted | datasheet, kick |
+| Time until OUT stays within 1 mV, to fast | us | 0.438 | 0.378 | 0.533 | 0.503 | extracted | datasheet, kick |
 
 ## Curves
 
@@ -151,51 +260,52 @@ model/meerkat_opamp.va has the macro's pins. Its parameters are taken by the mod
 sign-off at each corner from the extracted core: the DC gain, the output transconductance, the
 slew rates and the headroom are measured, and the doublet and the poles above the crossing are
 fitted to the open-loop response. The second pole is formed at OUT by the output
-transconductance and whatever load the testbench connects. Parameters of the last run (model):
+transconductance and whatever load the testbench connects. Parameters of the sign-off (model):
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC loop gain, fast mode | dB | 109.5 | 113.7 | 108.4 | 110.8 |
-| gain-bandwidth, fast mode | MHz | 8.331 | 9.748 | 6.336 | 7.783 |
-| output transconductance, fast mode | mS | 21.6 | 21.65 | 20.04 | 18.01 |
-| doublet zero, fast mode | MHz | 2.493 | 3.364 | 2.299 | 2.497 |
-| doublet pole, fast mode | MHz | 2.554 | 3.507 | 2.37 | 2.554 |
-| pole above the crossing, fast mode | MHz | 19.33 | 5.452 | 10.93 | 19.29 |
-| its zero, fast mode | MHz | 26.23 | 5.754 | 12.99 | 26.39 |
-| pole pair, fast mode | MHz | 50.98 | 57.17 | 43.02 | 46.64 |
-| pole pair Q, fast mode |  | 1.529 | 0.774 | 1.251 | 1.558 |
-| slew rate rising, fast mode | V/us | 5.139 | 5.003 | 4.518 | 5.738 |
-| slew rate falling, fast mode | V/us | 5.66 | 5.011 | 5.132 | 6.377 |
-| headroom high, fast mode | mV | 2.051 | 2.088 | 3.068 | 2.461 |
-| headroom low, fast mode | mV | 2.786 | 2.391 | 4.056 | 3.44 |
-| DC loop gain, slow mode | dB | 91.05 | 96.22 | 88.56 | 102.8 |
-| gain-bandwidth, slow mode | MHz | 0.5182 | 0.6833 | 0.3527 | 0.4558 |
-| output transconductance, slow mode | mS | 0.8083 | 0.7747 | 0.6315 | 0.7047 |
-| doublet zero, slow mode | MHz | 1.545 | 1.976 | 0.4931 | 1.365 |
-| doublet pole, slow mode | MHz | 1.564 | 2.064 | 0.4954 | 1.373 |
-| pole above the crossing, slow mode | MHz | 6.318 | 4.486 | 3.897 | 6.223 |
-| its zero, slow mode | MHz | 5212 | 6879 | 3546 | 4578 |
-| pole pair, slow mode | MHz | 4.757 | 4.972 | 3.446 | 4.448 |
-| pole pair Q, slow mode |  | 1.991 | 3.663 | 2.664 | 1.844 |
-| slew rate rising, slow mode | V/us | 0.2365 | 0.2394 | 0.2202 | 0.2474 |
-| slew rate falling, slow mode | V/us | 0.2824 | 0.2423 | 0.2343 | 0.3227 |
-| headroom high, slow mode | mV | 8.472 | 8.396 | 11.54 | 8.722 |
-| headroom low, slow mode | mV | 9.88 | 7.359 | 13.5 | 12.57 |
+| DC loop gain, fast mode | dB | 114.1 | 118.2 | 111.5 | 113.2 |
+| gain-bandwidth, fast mode | MHz | 8.341 | 8.332 | 6.202 | 7.79 |
+| output transconductance, fast mode | mS | 21.37 | 22.57 | 19.72 | 17.73 |
+| doublet zero, fast mode | MHz | 3.795 | 3.433 | 2.974 | 4.343 |
+| doublet pole, fast mode | MHz | 3.778 | 3.407 | 2.963 | 4.312 |
+| pole above the crossing, fast mode | MHz | 29.54 | 26.47 | 19.78 | 29.64 |
+| its zero, fast mode | MHz | 1708 | 89.4 | 46.75 | 186.1 |
+| pole pair, fast mode | MHz | 88.83 | 66.01 | 53.74 | 68.41 |
+| pole pair Q, fast mode |  | 5 | 5 | 1.381 | 1.812 |
+| slew rate rising, fast mode | V/us | 5.185 | 4.385 | 4.534 | 5.753 |
+| slew rate falling, fast mode | V/us | 5.652 | 4.951 | 4.956 | 6.318 |
+| headroom high, fast mode | mV | 2.062 | 2.093 | 3.089 | 2.476 |
+| headroom low, fast mode | mV | 2.786 | 2.396 | 4.057 | 3.44 |
+| DC loop gain, slow mode | dB | 96.39 | 101.2 | 90.55 | 106.5 |
+| gain-bandwidth, slow mode | MHz | 0.7116 | 0.7644 | 0.4797 | 0.6266 |
+| output transconductance, slow mode | mS | 1.099 | 1.084 | 0.8657 | 0.9469 |
+| doublet zero, slow mode | MHz | 1.683 | 0.2865 | 1.238 | 1.477 |
+| doublet pole, slow mode | MHz | 1.801 | 0.2864 | 1.367 | 1.568 |
+| pole above the crossing, slow mode | MHz | 3.655 | 5.299 | 2.411 | 3.513 |
+| its zero, slow mode | MHz | 7115 | 7602 | 4803 | 6270 |
+| pole pair, slow mode | MHz | 6.44 | 7.896 | 4.581 | 5.895 |
+| pole pair Q, slow mode |  | 2.701 | 1.985 | 3.53 | 2.422 |
+| slew rate rising, slow mode | V/us | 0.323 | 0.2755 | 0.2832 | 0.3408 |
+| slew rate falling, slow mode | V/us | 0.3724 | 0.3272 | 0.3291 | 0.4163 |
+| headroom high, slow mode | mV | 8.602 | 8.47 | 11.78 | 8.886 |
+| headroom low, slow mode | mV | 9.88 | 7.368 | 13.5 | 12.57 |
 
-The model and the extracted core settle a 10 mV fast-mode follower step to 0.1 % in these times.
-Row model_settle gates the 20 pF difference at 15 %; the 100 pF comparison only reports.
+The model and the extracted core settle a 10 mV fast-mode follower step to 0.1 % in these times,
+from the model bench of the sign-off. Row model_settle gates the 20 pF difference at 15 %,
+and the 100 pF comparison only reports.
 
-| Run | Unit | tt | ss_cold | ss_hot | ff_hot |
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| extracted core, 20 pF | ns | 172 | 80.4 | 243 | 176 |
-| model, 20 pF | ns | 166 | 78.6 | 217 | 169 |
-| difference, 20 pF | % | 3.5 | 2.2 | 11 | 4.1 |
-| extracted core, 100 pF | ns | 183 | 186 | 250 | 200 |
-| model, 100 pF | ns | 159 | 114 | 212 | 161 |
-| difference, 100 pF | % | 13 | 39 | 15 | 20 |
+| extracted core, 20 pF | ns | 97.5 | 98.8 | 102 | 100 |
+| model, 20 pF | ns | 101 | 117 | 97.6 | 106 |
+| difference, 20 pF | % | 3.2 | 19 | 4.1 | 5.7 |
+| extracted core, 100 pF | ns | 160 | 150 | 157 | 184 |
+| model, 100 pF | ns | 128 | 101 | 129 | 138 |
+| difference, 100 pF | % | 20 | 33 | 18 | 25 |
 
-The long record (doc/long_record.rst) runs the model alone on 1 V and 2 V steps from 10 pF to
-200 pF at tt and ss_hot.
+The long record (doc/long_record.rst) runs the model alone on 1 V and 2 V steps from
+10 pF to 200 pF at tt and ss_hot.
 
 ![Long record](long_record.png)
 
