@@ -740,6 +740,8 @@ corners (the loop bench of ``make crossed``) 46.2 deg with fast devices at 3.6 V
 (0.575 VDD), 48.6 deg with typical devices there, and 53.9 and 54.7 deg with typical and slow
 devices at 3.6 V and 105 C. A 10 mV follower step at 0.575 VDD with fast devices at 3.6 V and
 -40 C overshot by 21 % (scratch transient on the extracted netlist). Fast mode kept 62.7 deg.
+That run of the new bench on the core before the fix was its failure on purpose, and its post's
+test fails when the post reads only the three old common modes (tried once by hand).
 
 The cause was found on the schematic with scratch AC decks at that corner. Driving the two inputs
 in antiphase gave the same margin within 0.4 deg, so the common-mode path through the tail is not
@@ -808,3 +810,15 @@ gate-to-gate capacitor), so slow mode is not held to 2 us. The kick bench's 10 n
 while enabled moves OUT by 159 mV at tt. With a 1 us edge in a scratch copy of that bench, OUT
 moves by 1.64, 1.34 and 1.76 V going to slow mode at tt, ss_cold and ff_hot, most of the way to a
 rail from mid-supply, and comes back within 1.8 to 2.5 us. MODE changes only while EN is low.
+
+The supply bench stopped on its time step
+-----------------------------------------
+The datasheet's run of the supply bench on the core with the gate-to-gate capacitor stopped at
+ss_cold with "timestep too small" on OUT 0.41 us after EN, with the input at VDD - 0.3 V and the
+load returned to it. The same wake-up alone, with a 2 ns and with a 20 ns largest step, gave the
+same smooth waveforms, and the whole bench with the steps of the other common modes before it
+stopped at the same instant whatever their order, so the stop is ngspice's step control and not
+the circuit. With a 10 ns largest step the bench completes at every corner and gives the same
+currents at tt, ss_hot and ff_hot as before (scratch runs on the extracted netlist). The sign-off
+runs this bench at tt and ff_hot only, which is why CI had not met it.
+

@@ -114,7 +114,10 @@ fresh clone of commit 10d476c with an empty HOME, which took 29 minutes of wall 
 169 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
 configurations. The loop bench takes about 57 of those CPU-minutes, in twelve runs of 38
 operating points each: the four corners of each configuration and four more under the
-cascode-capacitor fault. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml`
+cascode-capacitor fault, about 48 more than the three common modes took, counted by operating
+points. The whole run is
+meant to stay within 150 CPU-minutes, so that it ends within two hours on two cores, and this one
+is 19 CPU-minutes over. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml`
 ends SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
 after three recorded attempts, and the rest of the pending list is the gain stage, which is not
 built yet. All three planted faults are caught. The table gives the worst corner of each row. The
