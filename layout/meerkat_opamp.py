@@ -376,6 +376,11 @@ def draw_input(layout):
     return cell
 
 
+# the output stage's Metal4 links between its bands, at the core's east edge; the comp's
+# gate-to-gate capacitor takes GP from its strip as well
+OUTPUT_STRIPS = {"GP": 170.5, "GN": 171.4, "OUT": 173.3}
+
+
 def draw_summing(layout):
     cell = layout.create_cell("meerkat_summing")
     d = Drawer(layout, cell)
@@ -862,7 +867,8 @@ def draw_comp(layout):
     cnslow_y = int((slow_y["CNSLOW"] - tm_width / 2 - plate_boxes["CNSLOW"][1]) / 0.05) * 0.05
     island_space = 0.6
     enclosure = 0.6
-    assert bottom_y + sizes["GN"][1] + 2 * enclosure + island_space <= cnslow_y + 1e-6
+    island_top = bottom_y + sizes["GN"][1] + enclosure
+    assert island_top + island_space + enclosure <= cnslow_y + 1e-6
     places = {
         "CCP": (right_x, round(top_y - sizes["CCP"][1], 3)),
         "CCN": (right_x, bottom_y),
@@ -878,7 +884,6 @@ def draw_comp(layout):
 
     # bottom plates on OUT, one Metal5 sheet out to the core's right edge around the island
     out_right = right_x + sizes["CCP"][0] + enclosure
-    island_top = places["GN"][1] + sizes["GN"][1] + enclosure
     draw.box("Metal5", left_x - enclosure, island_top + island_space, out_right, top_y + enclosure)
     draw.box("Metal5", right_x - enclosure, bottom_y - enclosure, out_right, island_top + island_space)
     draw.label("Metal5", out_right - 0.3, middle_y, "OUT")
@@ -1049,8 +1054,8 @@ def draw_comp(layout):
 
     # Gate-to-gate capacitor. The top plate comes out on GN by a TopMetal1 stub into the channel,
     # between the bias block's Metal4 legs at 48.3 and 56.0 um, and a Metal3 drop to the GN pad.
-    # The island takes GP from the output stage's GP strip (Metal4 at x 170.5) by a Metal4 run
-    # under the right column into its east margin, clear of the MIM.
+    # The island takes GP from the output stage's GP strip by a Metal4 run under the right
+    # column into its east margin, clear of the MIM.
     gate_y = 52.0
     x1, y1, x2, y2 = plates["GN"]
     draw.box("TopMetal1", pad_x - tm_width / 2, gate_y - tm_width / 2, x1 + 0.5, gate_y + tm_width / 2)
@@ -1062,7 +1067,7 @@ def draw_comp(layout):
     for y in (island_y - 0.6, island_y, island_y + 0.6):
         draw.via(island_x, y, "Metal4", "Metal5")
     draw.box("Metal4", island_x - 0.2, island_y - 0.8, island_x + 0.2, island_y + 0.8)
-    draw.hwire("Metal4", island_x - 0.2, 170.8, island_y, 0.6)
+    draw.hwire("Metal4", island_x - 0.2, OUTPUT_STRIPS["GP"] + 0.3, island_y, 0.6)
 
     # NWell on VDD, tied along the top; rails in Metal3
     rail_left, rail_right = 71.0, 83.5
@@ -1096,7 +1101,7 @@ def draw_output(layout):
     # devices or above the bottom band's. Drains and sources reach their track in Metal3,
     # gates in Metal1, so no two risers ever cross on one layer.
     pad_columns = (85.9, 87.3)
-    strip_x = {"GP": 170.5, "GN": 171.4, "OUT": 173.3}
+    strip_x = OUTPUT_STRIPS
     out_width = 2.4
     rail_left, rail_right = 85.3, 174.7
 
