@@ -272,6 +272,19 @@ output stage, and NBL.b at a step of the summing stage's VDD well. Each block no
 within 20 um of every device, wider wells around the ties, and the well step set back from the
 end of the tie row.
 
+The summing stage's nMOS mirror needs a substrate tie of its own for LU.b (any part of N+ active
+in PWell at most 20 um from a substrate tie). Its two rows stand on the VSS rail's tie, and without
+another tie a band about 0.4 um high near y = 23.7 um, across the whole upper row, lies up to about
+0.2 um beyond 20 um from the nearest tie, the rail's below it or the input block's above it. The
+kit deck's LU.b flags an N+ active shape only when no part of it is in reach, and the lower part
+of each of the upper row's shapes is, so the deck passes that layout. A 0.5 um tie runs along the
+top of the upper row, tied to VSS through the two Metal3 drops that cross it. ``make tie-reach``
+(``layout/tie_reach.py``), which CI runs, judges every part of N+ active against a 20 um disc
+round each tie: it finds six parts out of reach when the layout is drawn without the mirror's tie,
+and none in the layout as drawn. With the tie, the loop bench on the extracted core at tt
+(``signoff sim signoff/meerkat.toml loop --corner tt``) gives pm_slow 69.5 deg, as before, and
+pm_fast 68.7 deg.
+
 Drawing the degeneration resistors and the split compensation pairs met two more rules.
 Two 2 um rppd side by side need 1 um between their bodies, because their SalBlock keeps 0.42 um
 (Sal.b). The kit's cmim sets its top plate 0.09 to 0.45 um inside the MIM depending on the

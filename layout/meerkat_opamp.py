@@ -668,8 +668,18 @@ def draw_summing(layout):
     tap("ptap1", *side_tap)
     d.vwire("Metal1", side_tap_x + 0.5, vss_tap[1] + 0.5, bottom_base + 0.5, 0.84)
 
+    # A third tie along the top of the mirror's upper row, whose top edge is 22.5 um from the
+    # rail's tie; LU.b allows at most 20 um from any part of N+ active to a tie. Its active starts
+    # 0.45 um up so that its pSD keeps 0.4 um from the row's thick-oxide gates (pSD.j1), and it
+    # ends 0.45 um under the resistors' SalBlock and EXTBlock (Sal.d, EXTB.c). It reaches VSS by
+    # the two Metal3 drops that cross it, the slow resistors' on the left and the mode
+    # switches' on the right.
+    mirror_tie = (mirror[0]["left"], mirror_top + 0.45, upper[-1]["right"], mirror_top + 0.95)
+    tap("ptap1", *mirror_tie)
+    mirror_tie_y = (mirror_tie[1] + mirror_tie[3]) / 2
+
     d.box("ThickGateOx", mirror[0]["left"] - 0.27, bottom_base - 0.52,
-          bottom_cascodes[-1]["right"] + 0.27, mirror_top + 0.52)
+          bottom_cascodes[-1]["right"] + 0.27, mirror_tie[3] + 0.27)
     d.box("ThickGateOx", bottom_cascodes[0]["left"] - 0.27, bottom_base - 0.52,
           bottom_cascodes[-1]["right"] + 0.27, cascode_top + 1.0)
 
@@ -733,6 +743,7 @@ def draw_summing(layout):
     d.hwire("Metal2", vss_strips[0] - 0.2, vss_strips[-1] + 0.2, switch_vss_y, 0.4)
     d.via(vss_strips[1], switch_vss_y, "Metal2", "Metal3")
     d.vwire("Metal3", vss_strips[1], 3.0, switch_vss_y + 0.2, 0.6)
+    d.via(vss_strips[1], mirror_tie_y, "Metal1", "Metal3")
 
     mode_y = gate_strap([g for device in switches for g in device["gates"]], switch_top, 1)
     mode_x = sum(switches[-1]["gates"][-1]) / 2
@@ -760,6 +771,8 @@ def draw_summing(layout):
     d.hwire("Metal2", slow_drop_x - 0.2, slow_vss_x + 0.2, low_y, 0.4)
     d.via(slow_drop_x, low_y, "Metal2", "Metal3")
     d.vwire("Metal3", slow_drop_x, 3.0, low_y + 0.2, 0.4)
+    d.hwire("Metal1", slow_drop_x - 0.2, mirror_tie[0] + 0.5, mirror_tie_y, 0.4)
+    d.via(slow_drop_x, mirror_tie_y, "Metal1", "Metal3")
 
     # bottom cascodes XM6 (A, PM to LN) and XM7 (B, PP to GN), ABBA
     for device in bottom_cascodes:

@@ -194,8 +194,8 @@ The project needs these tools on the machine:
   figure to the specification. Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   every failing item is on the pending list, `signoff/pending`, and those rows still stand.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-- KLayout with the kit's PCells, which draws the core, and Magic and netgen, which `signoff` runs for
-  extraction and LVS.
+- KLayout with the kit's PCells, which draws the core and runs the tie-reach check below, and Magic
+  and netgen, which `signoff` runs for extraction and LVS.
 - OpenVAF, which compiles the Verilog-A model for ngspice.
 - Python 3.11 with `venv`. The Makefile installs numpy, scipy, matplotlib and pytest into `.venv`.
 
@@ -213,6 +213,7 @@ make gmid                 # gm/ID tables of sg13_hv nMOS and pMOS into build/gmi
 make size MODE=fast       # device-by-device sizing report against the tables (also MODE=slow)
 make layout               # the drawn core, build/gds/meerkat_opamp.gds
 make layout-plot          # doc/layout.png from the GDS
+make tie-reach            # the kit's rule LU.b for every part of N+ active, which CI runs after make layout
 make crossed              # loop, wakeup, swing and function benches at the crossed corners, outside CI
 make model                # the Verilog-A model, compiled by OpenVAF into build/model/
 make long-record          # after make signoff: the model's large-step settling against load, doc/long_record.rst
@@ -221,12 +222,18 @@ signoff sim signoff/meerkat.toml function --corner tt    # one bench at one corn
 signoff extract signoff/meerkat_core.toml                # LVS of the drawn core alone, in seconds
 ```
 
+The kit's KLayout deck, which `signoff` runs for DRC, flags an N+ active shape under LU.b only when
+no part of it comes within 20 um of a substrate tie, while the rule holds for every part. `make
+tie-reach` judges every part of N+ active in PWell against a 20 um disc round each tie. It exits
+non-zero on a part out of reach and on a layout that it cannot judge, and `.ci/run` fails on it.
+The drawn core meets it with no part out of reach.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | The five blocks and the top cell `meerkat_opamp`, one subcircuit a file |
-| `layout/` | `meerkat_opamp.py`, the KLayout script that draws the core block by block, and the plot script |
+| `layout/` | `meerkat_opamp.py`, the KLayout script that draws the core block by block, the plot script, and `tie_reach.py`, the substrate-tie reach check |
 | `bench/` | Testbenches, plain ngspice decks: function, loop, wakeup, swing, offset, supply, gm; `model/` holds the decks of the model bench and `datasheet/` those of the datasheet |
 | `model/` | `meerkat_opamp.va`, the Verilog-A model with the macro's pins |
 | `python/meerkat/` | Raw-file reader, loop and settling measurements, worst-case picks, bench post steps, the model bench and its fit, the long record, the datasheet generator, gm/ID tables, design equations and the sizing report |
