@@ -62,8 +62,9 @@ if ties.is_empty():
     fail("no pSD-PWell tie in " + gds)
 
 radius = REACH_UM / dbu
-disc = pya.Polygon([pya.Point(int(math.floor(radius * math.cos(2 * math.pi * k / DISC_CORNERS))),
-                              int(math.floor(radius * math.sin(2 * math.pi * k / DISC_CORNERS))))
+# int() rounds towards zero, which keeps every corner on or inside the circle
+disc = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / DISC_CORNERS)),
+                              int(radius * math.sin(2 * math.pi * k / DISC_CORNERS)))
                     for k in range(DISC_CORNERS)])
 reach = pya.Region()
 for tie in ties.each():

@@ -110,15 +110,17 @@ nanoseconds after it fell.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a
-fresh clone of commit 10d476c with an empty HOME, which took 29 minutes of wall time and
-169 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
-configurations. The loop bench takes about 57 of those CPU-minutes, in twelve runs of 38
+fresh clone of commit ce76401 with an empty HOME, which took 21 minutes of wall time and
+122 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
+configurations. The loop bench takes about 40 of those CPU-minutes, in twelve runs of 38
 operating points each: the four corners of each configuration and four more under the
-cascode-capacitor fault, about 48 more than the three common modes took, counted by operating
-points. The whole run is
-meant to stay within 150 CPU-minutes, so that it ends within two hours on two cores, and this one
-is 19 CPU-minutes over. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml`
-ends SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
+cascode-capacitor fault, 173 to 236 s a run by the times of their logs. The whole run is meant to
+stay within 150 CPU-minutes, so that it ends within two hours on two cores, and this one is within
+it. The architecture also asks that the core's share come down to 90 CPU-minutes before the gain
+stage is built; all 122 are the core's, so that share is 32 CPU-minutes over. The same benches,
+on the core before the mirror's substrate tie was added, took 169 CPU-minutes in the run of
+10d476c and gave the same figures to the digits printed here; the difference in time was not
+traced. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml` ends SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
 after three recorded attempts, and the rest of the pending list is the gain stage, which is not
 built yet. All three planted faults are caught. The table gives the worst corner of each row. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the figures that no row gates
@@ -237,6 +239,6 @@ The drawn core meets it with no part out of reach.
 | `bench/` | Testbenches, plain ngspice decks: function, loop, wakeup, swing, offset, supply, gm; `model/` holds the decks of the model bench and `datasheet/` those of the datasheet |
 | `model/` | `meerkat_opamp.va`, the Verilog-A model with the macro's pins |
 | `python/meerkat/` | Raw-file reader, loop and settling measurements, worst-case picks, bench post steps, the model bench and its fit, the long record, the datasheet generator, gm/ID tables, design equations and the sizing report |
-| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/`, the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code and of the tie-reach check; inputs written here are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | `meerkat.toml` (every row, on the extracted core), `meerkat_core.toml` (the drawn checks), the locked limits copied as `*.limits.toml`, `pending`, and in `extra/` the crossed corners and the datasheet benches |
 | `doc/` | The datasheet and its plots, the long record, the design review table, the design notes and the layout plot |
