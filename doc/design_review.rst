@@ -7,7 +7,8 @@ two cases (C1 and C2), a review of the first whole circuit added R13 to R16, a r
 for the drawn core and the model added R17 to R20, and runs at limits, faults and mode changes on
 the first circuit added R21 to R23. The review of the signed-off core added F1 to F7, and the review
 of the plan for revision B added P3 and P6 (the rest of that review belongs to the gain stage,
-which is not built yet). The table keeps every finding, the fix that the circuit, the
+which is not built yet), and a reading of the drawn core against the kit's latch-up rules added
+L1. The table keeps every finding, the fix that the circuit, the
 benches or the layout carry now, and the row or run that covers it. Where the circuit moved away
 from the plan's fix, the entry says so. Figures of the rows are in the README, and the failures met
 on the way, with their figures, are in the design notes.
@@ -264,3 +265,10 @@ on the way, with their figures, are in the design notes.
      - high
      - 2.5 pF from GN to GP carries the p pair's signal on to the output pMOS.
      - row pm_slow at nineteen common modes, ``make crossed``
+   * - L1
+     - Across the top of the summing stage's nMOS mirror, N+ active up to about 0.2 um beyond the
+       20 um from a substrate tie that LU.b allows. The kit deck's LU.b passes it, because it
+       flags a shape only when no part of it is in reach.
+     - medium
+     - A 0.5 um substrate tie along the top of the mirror's upper row, tied to VSS.
+     - ``make tie-reach`` in CI (every part of N+ active), and signoff's DRC
