@@ -110,26 +110,26 @@ nanoseconds after it fell.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a
-fresh clone of commit ec66c1d with an empty HOME, which took 20.5 minutes of wall time and
-120 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both
-configurations. The loop bench takes about 42 of those CPU-minutes, in twelve runs of 38
-operating points each: the four corners of each configuration and four more under the
-cascode-capacitor fault, 181 to 244 s a run by the times of their logs. The whole run is meant to
-stay within 150 CPU-minutes, so that it ends within two hours on two cores, and this one is within
-it. The architecture also asks that the core's share come down to 90 CPU-minutes before the gain
-stage is built; all 120 are the core's, so that share is 30 CPU-minutes over. The same benches,
-on the core before the mirror's substrate tie was added, took 169 CPU-minutes in the run of
-10d476c and gave the same figures to the digits printed here; the difference in time was not
-traced. `signoff/meerkat_core.toml` ends SIGNOFF PASS. `signoff/meerkat.toml` ends SIGNOFF OPEN: every row of the core is met at every corner except model_settle, which is unmet
-after three recorded attempts, and the rest of the pending list is the gain stage, which is not
-built yet. All three planted faults are caught. The table gives the worst corner of each row. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the figures that no row gates
-(noise and its largest contributors, PSRR from both rails, settling, full-range steps, wake-up
-after a short power-down, bias-node drift, offset at three common modes, load capacitance and
-more) and the curves, each marked with its source and run. The corners are tt (3.3 V, 27 C),
-ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and fast corners
-with the matching resistor and capacitor corners. Offset is the 3-sigma spread of 100 mismatch
-samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
+fresh clone of commit ec66c1d with an empty HOME, which took 20.5 minutes of wall time and 120
+CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both configurations.
+The loop bench takes about 42 of those CPU-minutes, in twelve runs of 38 operating points each: the
+four corners of each configuration and four more under the cascode-capacitor fault, 181 to 244 s a
+run by the times of their logs. The whole run is meant to stay within 150 CPU-minutes, so that it
+ends within two hours on two cores, and this one is within it. The architecture also asks that the
+core's share come down to 90 CPU-minutes before the gain stage is built; all 120 are the core's, so
+that share is 30 CPU-minutes over. The same benches, on the core before the mirror's substrate tie
+was added, took 169 CPU-minutes in the run of 10d476c and gave the same figures to the digits
+printed here; the difference in time was not traced. `signoff/meerkat_core.toml` ends SIGNOFF PASS.
+`signoff/meerkat.toml` ends SIGNOFF OPEN: every row of the core is met at every corner except
+model_settle, which is unmet after three recorded attempts, and the rest of the pending list is the
+gain stage, which is not built yet. All three planted faults are caught. The table gives the worst
+corner of each row. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every corner, the
+figures that no row gates (noise and its largest contributors, PSRR from both rails, settling,
+full-range steps, wake-up after a short power-down, bias-node drift, offset at three common modes,
+load capacitance and more) and the curves, each marked with its source and run. The corners are tt
+(3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 105 C) and ff_hot (3.6 V, 105 C), the slow and
+fast corners with the matching resistor and capacitor corners. Offset is the 3-sigma spread of 100
+mismatch samples at tt. The drawn core is 175 x 146 um, 25,550 um2 (`meerkat_opamp.area_um2`).
 
 | Row | Limit | Worst figure | Margin | Status |
 |---|---|---|---|---|
