@@ -66,9 +66,7 @@ radius = REACH_UM / dbu
 disc = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / DISC_CORNERS)),
                               int(radius * math.sin(2 * math.pi * k / DISC_CORNERS)))
                     for k in range(DISC_CORNERS)])
-reach = pya.Region()
-for tie in ties.each():
-    reach.insert(pya.Region(tie).minkowski_sum(disc))
+reach = ties.minkowski_sum(disc)
 outside = (n_active - reach).merged()
 
 print("tie_reach: %s, cell %s: %d N+ active shapes in PWell, %d ties, reach %g um"

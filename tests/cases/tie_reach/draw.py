@@ -9,6 +9,9 @@ import pya
 
 ACTIV, PSD = (1, 0), (14, 0)
 
+if case not in ("one_end", "both_ends", "no_tie"):
+    raise RuntimeError("no case " + case)
+
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tie_case")
@@ -28,6 +31,4 @@ if case in ("one_end", "both_ends"):
     tie(0.0)
 if case == "both_ends":
     tie(29.0)
-if case not in ("one_end", "both_ends", "no_tie"):
-    raise RuntimeError("no case " + case)
 layout.write(output)
