@@ -110,14 +110,14 @@ nanoseconds after it fell.
 ## Results
 
 Every figure below comes from the core as drawn and extracted by Magic, in the run of `.ci/run` on a
-fresh clone of commit ec66c1d with an empty HOME, which took 20.5 minutes of wall time and 120
+fresh clone of commit 2606340 with an empty HOME, which took 20 minutes of wall time and 117
 CPU-minutes on 8 cores (`/usr/bin/time -v`), most of it `signoff run -j 8` on both configurations.
-The loop bench takes about 42 of those CPU-minutes, in twelve runs of 38 operating points each: the
-four corners of each configuration and four more under the cascode-capacitor fault, 181 to 244 s a
+The loop bench takes about 41 of those CPU-minutes, in twelve runs of 38 operating points each: the
+four corners of each configuration and four more under the cascode-capacitor fault, 176 to 226 s a
 run by the times of their logs. The whole run is meant to stay within 150 CPU-minutes, so that it
 ends within two hours on two cores, and this one is within it. The architecture also asks that the
-core's share come down to 90 CPU-minutes before the gain stage is built; all 120 are the core's, so
-that share is 30 CPU-minutes over. The same benches, on the core before the mirror's substrate tie
+core's share come down to 90 CPU-minutes before the gain stage is built; all 117 are the core's, so
+that share is 27 CPU-minutes over. The same benches, on the core before the mirror's substrate tie
 was added, took 169 CPU-minutes in the run of 10d476c and gave the same figures to the digits
 printed here; the difference in time was not traced. `signoff/meerkat_core.toml` ends SIGNOFF PASS.
 `signoff/meerkat.toml` ends SIGNOFF OPEN: every row of the core is met at every corner except
